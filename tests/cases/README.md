@@ -33,3 +33,8 @@ dead, halved or sign-flipped channel must never pass):
 | `startup_stuck` | bias stuck at zero |
 - `r3_two_points.log`: written by hand for `tests/test_r3.py`, in the layout of
   ngspice's `show` tables, with the answers stated in that test's docstring.
+
+`v2spice/` holds the inputs of `tests/test_v2spice.py`, written by hand: `kit.spice`
+and `kit.v`, three cells with the kit's names and pin orders (empty bodies, black-box
+Verilog), and `top.v`, a netlist in the form that Yosys writes, with pins out of the
+kit's order, a vector port, an escaped instance name and a constant.
