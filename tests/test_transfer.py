@@ -17,11 +17,12 @@ def gain_err(gain, spikes):
 
 def test_record_a(run):
     f = passes(run("transfer", case("transfer_a.dat")))
-    assert list(f) == ["inl_pct", "vxy_mv", "vpad_mv", "gain_err_pct",
+    assert list(f) == ["inl_pct", "vxy_mv", "vpad_mv", "rx_ohm", "gain_err_pct",
                        "vz_min", "vz_max"]
     assert f["inl_pct"] == pytest.approx(0.3, rel=1e-4)
     assert f["vxy_mv"] == pytest.approx(0.7, rel=1e-4)     # negative, at -20 uA
     assert f["vpad_mv"] == pytest.approx(10.0, rel=1e-4)
+    assert f["rx_ohm"] == pytest.approx(0.6e-3 / 20e-6, rel=1e-4)   # 30 Ohm
     assert f["gain_err_pct"] == pytest.approx(
         gain_err(-1.003, [(-13, 0.12), (7, -0.08)]), rel=1e-4)
     assert f["vz_min"] == pytest.approx(0.9 - 15e3 * 20.06e-6, rel=1e-5)
@@ -34,6 +35,7 @@ def test_record_b(run):
     assert f["inl_pct"] == pytest.approx(0.35, rel=1e-4)
     assert f["vxy_mv"] == pytest.approx(0.9, rel=1e-4)     # positive, at +20 uA
     assert f["vpad_mv"] == pytest.approx(6.0, rel=1e-4)
+    assert f["rx_ohm"] == pytest.approx(0.8e-3 / 20e-6, rel=1e-4)   # 40 Ohm
     assert f["gain_err_pct"] == pytest.approx(
         gain_err(-1.003, [(-13, 0.06), (7, -0.14)]), rel=1e-4)
 
@@ -45,6 +47,21 @@ def test_sweep_order_does_not_matter(run, tmp_path):
     b = passes(run("transfer", path))
     for k in a:
         assert b[k] == pytest.approx(a[k], rel=1e-6)
+
+
+def test_rx_sign(run, tmp_path):
+    # V(X) falling as current enters reads as a negative resistance
+    def mirror(lines):
+        names = lines[0].split()
+        kx, ky = names.index("vx"), names.index("vy")
+        out = [lines[0]]
+        for ln in lines[1:]:
+            f = ln.split()
+            f[kx] = repr(2 * float(f[ky]) - float(f[kx]))
+            out.append(" ".join(f))
+        return out
+    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirror)))
+    assert f["rx_ohm"] == pytest.approx(-30.0, rel=1e-4)
 
 
 def test_default_file(run, tmp_path):

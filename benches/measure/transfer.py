@@ -26,6 +26,8 @@ Figures:
                   through the first and last points of I(Z) against I(PAD)
     vxy_mv        largest |V(X) - V(Y)| in mV
     vpad_mv       largest |V(PAD) - V(Y)| in mV
+    rx_ohm        least-squares slope of V(X) against I(PAD) in Ohm, the X port's
+                  resistance (signed: negative if V(X) falls as current enters)
     gain_err_pct  |least-squares slope + 1| * 100
     vz_min        lowest V(Z) (V)
     vz_max        highest V(Z) (V)
@@ -81,6 +83,7 @@ def measure(path):
         ("inl_pct", inl_pct),
         ("vxy_mv", float(np.max(np.abs(t["vx"] - t["vy"]))) * 1e3),
         ("vpad_mv", float(np.max(np.abs(t["vpad"] - t["vy"]))) * 1e3),
+        ("rx_ohm", float(np.polyfit(ipad, t["vx"], 1)[0])),
         ("gain_err_pct", abs(slope + 1.0) * 100.0),
         ("vz_min", float(np.min(t["vz"]))),
         ("vz_max", float(np.max(t["vz"]))),
