@@ -7,9 +7,11 @@
 #                 bench on the RTL and the netlist, the whole sign-off run, and the
 #                 pending list
 #   make blocks   the mux's block bench outside sign-off (benches/blocks), at tt
-#   make r3       the R3 operating points at ss -40 C 1.62 V (docs/design-review.md)
+#   make r3       the R3 operating points at ss -40 C 1.62 V (doc/design_review.rst)
+#   make leak     one kit flop's leakage at the power-down row's corner and at its
+#                 Liberty's corners, extracted and as the kit's netlist
 
-.PHONY: all setup test signoff check main blocks r3 clean
+.PHONY: all setup test signoff check main blocks r3 leak clean
 all: seq
 
 include flow/seq.mk
@@ -38,6 +40,12 @@ blocks: setup
 
 r3: setup
 	signoff sim benches/blocks/blocks.toml r3_op --corner ss --schematic
+
+leak: setup
+	for c in ff ff_lib tt_lib; do \
+	  signoff sim benches/blocks/leak.toml dff_leak --corner $$c --out build/leak || exit 1; \
+	  signoff sim benches/blocks/leak.toml dff_leak --corner $$c --schematic --out build/leak || exit 1; \
+	done
 
 clean:
 	rm -rf build
