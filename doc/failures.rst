@@ -1,9 +1,12 @@
-# pin_conveyor — design failures
+==============================
+pin_conveyor — design failures
+==============================
 
 Each note: what failed, where it was seen (bench, corner, schematic unless said), its
 cause, and the fix. Newest last within each block.
 
-## Conveyor (ccii) and offset compensation (ccii_oc)
+Conveyor (ccii) and offset compensation (ccii_oc)
+-------------------------------------------------
 
 1. **Upper follower gate above VDD at ss.** An LVT follower with its source at X = 0.9 V
    needs Vgs ≈ 0.73 V at 25 µA, ss −40 °C, body effect included: GN over 1.62 V (design
@@ -44,13 +47,15 @@ cause, and the fix. Newest last within each block.
     rejects. Fix: twelve wide cascode units a side (nearer weak inversion), cascode biases
     with more headroom at the sources: 0.52% (tt), 0.62% (ss).
 
-## Mux (mux4_tg)
+Mux (mux4_tg)
+-------------
 
 11. **On-resistance 1128 Ω at ss −40 °C.** Both transmission gates N 20/P 40 with bodies at
     the rails; the LVT NMOS is nearly off at 0.9 V there. Fix: A's PMOS widened to 72 µm,
     B's bodies at VREF (no body effect): 565 Ω (block bench, ss).
 
-## Bias
+Bias
+----
 
 12. **Core starved of headroom.** Standard pfet_01v8 in the mirror ran the core only above
     VDD ≈ 1.6 V (tt, IBCC 8 µA): Vsg ≈ 1.2 V at 2 µA left M2 in triode. Fix: LVT PMOS.
@@ -61,10 +66,11 @@ cause, and the fix. Newest last within each block.
     almost no drive: the gate line slewed 1.2 V/µs, start-up 1.06 µs at ss. Fix: it pulls
     the PMOS gate line straight to VSS: 0.18 µs at ss.
 
-## Benches and measurement
+Benches and measurement
+-----------------------
 
 15. **Simulator ringing, not the circuit.** With ENA low the trapezoidal rule made the bias
-    current swing ±1 µA point to point (startup, tt). Fix: `.option method=gear` in the
+    current swing ±1 µA point to point (startup, tt). Fix: ``.option method=gear`` in the
     transient benches.
 16. **I(PAD) off its set value under mismatch.** The transfer bench set the source from
     one point's resistance; the X–Y offset of a mismatch sample (mV) shifted I(PAD) by 7% at
@@ -86,8 +92,8 @@ cause, and the fix. Newest last within each block.
     the default chgtol (1e-14 C) is above the cells' node charges (~2 fC), and Gear at the
     default reltol steps ~0.4 ns across a 2 ns edge and flips a master latch while its
     clock is still high (the flop alone, as a toggle, and the Icarus netlist bench are
-    right). Fix in the decks: `chgtol=1e-16` with a 1 ns maximum step (wake, supply), and
-    Gear with `reltol=1e-4` (main); READY then comes at the RTL's 34th edge at every corner.
+    right). Fix in the decks: ``chgtol=1e-16`` with a 1 ns maximum step (wake, supply), and
+    Gear with ``reltol=1e-4`` (main); READY then comes at the RTL's 34th edge at every corner.
 20. **Wake-up slower than READY.** With the FCS sources at L = 8 (notes 7, 10), their gates
     put ~29 pF on pg and 11.5 pF on QL; at ss Z became valid 0.13 µs after READY (wake, ss),
     and I(Z) ran to −27 µA while the mux was still open. Fix: the sources back to L = 4
@@ -99,4 +105,4 @@ cause, and the fix. Newest last within each block.
     likewise exited 2 on failures > 0, which signoff read as a failed run. Fix: the
     planted slip is the shunt switch's polarity, which sends ~5% of the pad current into Y
     (function_tt reads 2.95%); the runner exits 0 with its figures and leaves judging them
-    to the rows (`--gate` for `make test`).
+    to the rows (``--gate`` for ``make test``).

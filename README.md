@@ -35,7 +35,7 @@ Figures from the **schematic** (no block is drawn yet: every block is simulated 
 SPICE netlist, the sequencer from its synthesised kit-cell netlist), made by CI:
 `.ci/run` on a clean clone of commit ba406b6 with an empty HOME, 2026-12-25, 22 min on
 the 8-core machine, verdict **SIGNOFF OPEN** (all that failed is pending). Since then
-only docs/design-review.md changed. "Worst" is the
+only the review table changed. "Worst" is the
 worst over the corners the row names (tt 1.8 V 27 °C; ss 1.62 V −40 °C, high R and C; ff
 1.98 V 85 °C, low R and C) and the row's `at` values.
 
@@ -96,4 +96,4 @@ failed is on the pending list, signoff/pending, which `make check` prints.
 | tb/ | the sequencer's self-checking Icarus bench and its runner |
 | tests/ | the measurement scripts' tests (cases/: the records they read), faults/: planted bugs |
 | signoff/ | pin_conveyor.toml, the locked limits' copy, pending |
-| docs/ | design-review.md (the review table), failures.md (design failures met) |
+| doc/ | design_review.rst (the review table), failures.rst (design failures met) |
