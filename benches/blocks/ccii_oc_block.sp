@@ -1,0 +1,65 @@
+ccii_oc block bench: own supply current, and the DC gain from VB to VC
+.param vdd = 1.8 vcm = 0.9
+.include $ROOT/spice/bias.spice
+.option method=gear
+
+* supply, ENA and the bias block that feeds IBOC
+VDD vdd 0 {vdd}
+Vdb vdd vddb 0
+VEN ens 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0 1.5u 0 1.502u {vdd})
+XREN ens ena sky130_fd_pr__res_generic_po w=2 l=4
+XWENA ena 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+xbias IBCC IBOC ena vdd 0 bias
+XMN0 IBCC IBCC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XWIBOC IBOC 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1
+
+* VA and VB through 1 kOhm; VDIF sets VB - VA
+VAS vas 0 {vcm}
+VDIF vbs vas 0
+XRA vas VA 0 sky130_fd_pr__res_high_po w=1.41 l=5
+XRB vbs VB 0 sky130_fd_pr__res_high_po w=1.41 l=5
+XWVA VA 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1
+XWVB VB 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1
+
+xdut VA VB VC IBOC ena vddb 0 ccii_oc
+
+* VC drives the gates of the conveyor's input mirror M3/M4
+XWVC VC 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1
+XM3 vd VC vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM4 vd VC vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XRD vd vds 0 sky130_fd_pr__res_high_po w=1.41 l=5
+VD vds 0 {vcm}
+
+.save i(Vdb) v(VC)
+
+.control
+set num_threads=1
+tran 5n 6u 0 20n
+let m_on = -1
+let m_off = -1
+meas tran m_off avg i(Vdb) from=1u to=1.5u
+meas tran m_on avg i(Vdb) from=5u to=6u
+if m_on = -1 | m_off = -1
+  echo ERROR: a measurement failed
+  quit 1
+end
+let idd_ua = m_on*1e6
+let idd_off_na = m_off*1e9
+print idd_ua idd_off_na
+
+dc VDIF -0.03 0.03 0.0002
+let gain = -deriv(v(VC))
+let gain_max = vecmax(gain)
+let vc_high = v(VC)[0]
+let vc_low = v(VC)[length(v(VC)) - 1]
+print vc_high vc_low
+* a dead or railed amplifier neither swings VC nor gains
+if vc_high - vc_low < 0.3 | gain_max < 10
+  echo ERROR: VC does not follow VA - VB
+  quit 1
+end
+let gain_db = 20*log10(gain_max)
+print gain_db
+quit 0
+.endc
+.end
