@@ -1,6 +1,8 @@
 # pin_conveyor: build and tests.
 #   make          builds the sequencer's kit-cell netlist (build/seq/seq.spice), which
-#                 signoff simulates as transistors
+#                 signoff simulates as transistors, and the drawn blocks' GDS (make layout)
+#   make layout   the GDS of bias and ccii_oc from their scripts (build/layout/*.gds)
+#   make layout-png  the layout plots doc/bias_layout.png and doc/ccii_oc_layout.png
 #   make setup    installs and checks the tools and packages (tools/setup.sh)
 #   make main     the whole macro with its sequencer at tt (the main bench)
 #   make check    what CI runs: the measurement scripts' tests, the sequencer's logic
@@ -9,8 +11,8 @@
 #   make blocks   the mux's block bench outside sign-off (benches/blocks), at tt
 #   make r3       the R3 operating points at ss -40 C 1.62 V (docs/design-review.md)
 
-.PHONY: all setup test signoff check main blocks r3 clean
-all: seq
+.PHONY: all setup test signoff check main blocks r3 clean layout layout-png
+all: seq layout
 
 include flow/seq.mk
 
@@ -38,6 +40,20 @@ blocks: setup
 
 r3: setup
 	signoff sim benches/blocks/blocks.toml r3_op --corner ss --schematic
+
+LAYOUTS := bias ccii_oc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	mkdir -p build/layout
+	python3 layout/$*.py $@
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	mkdir -p doc
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900
 
 clean:
 	rm -rf build
