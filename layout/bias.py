@@ -56,6 +56,8 @@ for device in core:
     high.take(device.source, device.drain)
     if device.gate.net != "VSS":
         gates.take(device.gate)
+
+# resistor ring to the nmos ring
 d.rect("m1", RIGHT, 2.01 * 6 + 1.4, RIGHT + 0.29, yn, "VSS")
 
 # pmos: enable and start-up pull-up below, the mirror and its outputs above

@@ -82,7 +82,9 @@ via3(d, trunks["VC"], 20.0)
 d.label("m2", "VDD", RING_X, top.y["VDD"])
 d.label("m2", "VSS", RING_X, high.y["VSS"])
 d.label("m2", "VB", gates.span["VB"][0], gates.y["VB"])
-for net in ("VA", "VC", "IBOC", "ENA"):
-    d.label("m3", net, trunks[net], gates.y["ENA"] if net == "ENA" else 20.0 if net == "VC" else 10.2 if net == "VA" else low.y[net])
+d.label("m3", "VA", trunks["VA"], 10.2)
+d.label("m3", "VC", trunks["VC"], 20.0)
+d.label("m3", "IBOC", trunks["IBOC"], low.y["IBOC"])
+d.label("m3", "ENA", trunks["ENA"], gates.y["ENA"])
 
 d.write(sys.argv[1])
