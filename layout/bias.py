@@ -11,7 +11,7 @@ RING_X = LEFT - 0.145
 # rs: four strips in series, a dummy at each end
 strips = []
 for k, nets in enumerate([("VSS", "VSS"), ("rs", "r1"), ("r2", "r1"), ("r2", "r3"), ("VSS", "r3"), ("VSS", "VSS")]):
-    strips.append(Resistor(d, LEFT + 1.0, 1.0 + 2.01 * k, 1.41, 42.6, nets))
+    strips.append(Resistor(d, LEFT + 1.0, 1.0 + 2.01 * k, 1.41, 38.6, nets))
 resistor_layers(d, strips)
 ring(d, "VSS", LEFT, 0, RIGHT, 2.01 * 6 + 1.4, "p")
 for left, right, net in [(1, 2, "r1"), (2, 3, "r2"), (3, 4, "r3"), (4, 5, "VSS")]:
