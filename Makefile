@@ -6,8 +6,8 @@
 #   make setup    installs and checks the tools and packages (tools/setup.sh)
 #   make main     the whole macro with its sequencer at tt (the main bench)
 #   make check    what CI runs: the measurement scripts' tests, the sequencer's logic
-#                 bench on the RTL and the netlist, the whole sign-off run, and the
-#                 pending list
+#                 bench on the RTL and the netlist, the pending list, and the whole
+#                 sign-off run of every configuration in signoff/ (the macro's last)
 #   make blocks   the mux's block bench outside sign-off (benches/blocks), at tt
 #   make r3       the R3 operating points at ss -40 C 1.62 V (doc/design_review.rst)
 #   make leak     one kit flop's leakage at the power-down row's corner and at its
@@ -21,20 +21,24 @@ include flow/seq.mk
 setup:
 	bash tools/setup.sh
 
-test: setup seq
+# every sign-off configuration of signoff/, the whole macro's last
+DRAWN_CONFIGS := $(filter-out signoff/pin_conveyor.toml %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(DRAWN_CONFIGS) signoff/pin_conveyor.toml
+
+test: setup seq layout
 	python3 -m pytest -q tests
 	bash tb/run_seq_tb.sh rtl --gate
 	bash tb/run_seq_tb.sh netlist --gate
 
-signoff: setup seq
-	signoff run signoff/pin_conveyor.toml
+signoff: setup seq layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
-	signoff run signoff/pin_conveyor.toml
+	@status=0; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-main: setup seq
+main: setup seq layout
 	signoff sim signoff/pin_conveyor.toml main --corner tt
 
 blocks: setup

@@ -15,13 +15,15 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${need_apt[@]}"
 fi
 
-# Python packages the project imports: numpy (measurement scripts), pytest (their tests).
+# Python packages the project imports: numpy (measurement scripts), pytest (their tests),
+# klayout (the layout scripts).
 python3 -c "import numpy" 2>/dev/null || python3 -m pip install --no-cache-dir -q numpy
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest
+python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --no-cache-dir -q klayout
 
 # Tools that come with the machine: checked, not installed.
 missing=()
-for t in ngspice yosys iverilog vvp signoff; do
+for t in ngspice yosys iverilog vvp magic netgen klayout signoff; do
     command -v "$t" >/dev/null || missing+=("$t")
 done
 PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
@@ -30,4 +32,4 @@ if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: missing: ${missing[*]}" >&2
     exit 1
 fi
-echo "setup: ngspice, yosys, iverilog, signoff, the SKY130 kit, numpy and pytest are here"
+echo "setup: ngspice, yosys, iverilog, magic, netgen, klayout, signoff, the SKY130 kit, numpy, pytest and klayout.db are here"
