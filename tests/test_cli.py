@@ -19,6 +19,7 @@ GOOD = {
     "main": ["--windows", "12e-6:14e-6:-20e-6,20e-6:22e-6:0,28e-6:30e-6:20e-6",
              "--vdd", "1.8", case("main_first_worst.dat")],
     "startup": [case("startup_ramp_slow.dat")],
+    "headroom": ["--block", "xdut.xcc", case("headroom_three_points.log")],
 }
 BAD = {
     "transfer": [case("transfer_ccii_plus.dat")],
@@ -30,6 +31,7 @@ BAD = {
     "main": ["--windows", "12e-6:14e-6:-20e-6,20e-6:22e-6:0,28e-6:30e-6:20e-6",
              "--vdd", "1.8", case("main_ccii_plus.dat")],
     "startup": [case("startup_stuck.dat")],
+    "headroom": ["--block", "xdut.xzz", case("headroom_three_points.log")],
 }
 
 

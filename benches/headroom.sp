@@ -1,0 +1,95 @@
+headroom -- least Vds - Vdsat of the conveyor's devices at I(PAD) = -20, 0 and +20 uA
+* The transfer bench's fixture with the analog view of the macro, pad 0 selected. At each
+* point the deck prints a line `R3POINT LABEL`, the channel's currents on a line
+* `CONVEY iset=A ipad=B iz=C`, the main node voltages and ngspice's `show` table of
+* every MOSFET; benches/measure/headroom.py reduces it (it reads the log as
+* benches/measure/r3.py does). Only nets of the macro's analog view are printed, so the deck
+* runs unchanged on drawn blocks.
+.param cpad = 2e-12
+.param off_level = 0
+.option reltol=1e-6 abstol=1e-13 vntol=1e-8
+.include $ROOT/spice/pin_conveyor.spice
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vy ysrc 0 0.9
+ry ysrc Y 1k
+vm msrc 0 {vdd/2}
+rm msrc mid1 100
+vmp mid1 VMID 0
+vzp Z zc 0
+czadc zc 0 1p
+* pad 0, the selected one
+vs0 s0 0 0.9
+vp0 s0 s0b 0
+rs0 s0b PAD0 10k
+cp0 PAD0 0 {cpad}
+* off pads
+vs1 s1 0 {off_level*vdd}
+rs1 s1 PAD1 10k
+cp1 PAD1 0 2p
+vs2 s2 0 {off_level*vdd}
+rs2 s2 PAD2 10k
+cp2 PAD2 0 2p
+vs3 s3 0 {off_level*vdd}
+rs3 s3 PAD3 10k
+cp3 PAD3 0 2p
+* enables
+ven0 en0s 0 {vdd}
+ren0 en0s EN0 100
+ven1 en1s 0 0
+ren1 en1s EN1 100
+ven2 en2s 0 0
+ren2 en2s EN2 100
+ven3 en3s 0 0
+ren3 en3s EN3 100
+vena enas 0 {vdd}
+rena enas ENA 100
+
+xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conveyor_analog
+
+.control
+set num_threads=1
+set width=400
+alter vs0 dc = 1.13
+op
+alter vs0 dc = 0.67
+op
+let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
+let v0 = op1.v(s0) - op1.i(vp0) * rtot
+if (rtot < 5e3) or (rtot > 30e3)
+  echo headroom: FAIL: source-to-Y resistance $&rtot Ohm is not that of a conveying channel
+  quit 1
+end
+let vlo = v0 - 20e-6 * rtot
+let vhi = v0 + 20e-6 * rtot
+
+alter vs0 dc = $&vlo
+op
+let ipad = i(vp0)
+let iz = i(vmp) - i(vzp)
+echo R3POINT ipad=-20u
+echo CONVEY iset=-2e-05 ipad=$&ipad iz=$&iz
+print v(x) v(z) v(xdut.va) v(xdut.vb) v(vc)
+show m : id vgs vds vdsat
+
+alter vs0 dc = $&op2.v0
+op
+let ipad = i(vp0)
+let iz = i(vmp) - i(vzp)
+echo R3POINT ipad=0
+echo CONVEY iset=0 ipad=$&ipad iz=$&iz
+print v(x) v(z) v(xdut.va) v(xdut.vb) v(vc)
+show m : id vgs vds vdsat
+
+alter vs0 dc = $&op2.vhi
+op
+let ipad = i(vp0)
+let iz = i(vmp) - i(vzp)
+echo R3POINT ipad=+20u
+echo CONVEY iset=2e-05 ipad=$&ipad iz=$&iz
+print v(x) v(z) v(xdut.va) v(xdut.vb) v(vc)
+show m : id vgs vds vdsat
+quit 0
+.endc
+.end

@@ -33,3 +33,7 @@ dead, halved or sign-flipped channel must never pass):
 | `startup_stuck` | bias stuck at zero |
 - `r3_two_points.log`: written by hand for `tests/test_r3.py`, in the layout of
   ngspice's `show` tables, with the answers stated in that test's docstring.
+- `headroom_three_points.log`: written by hand for `tests/test_headroom.py`, in the
+  layout of the headroom bench's log (CONVEY lines and `show` tables); the answers are
+  in that test's docstring, and the faulty variants (CCII+, zero and half gain, a short
+  pad current, a device on at some points only) are edited from it in the tests.
