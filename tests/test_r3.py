@@ -58,3 +58,9 @@ def test_no_point_fails(run, tmp_path):
 
 def test_missing_log_fails(run, tmp_path):
     fails(run("r3", str(tmp_path / "absent.log")), "no such file")
+
+
+def test_name_cut_to_a_repeat_fails(run, tmp_path):
+    path = _copy(tmp_path, lambda t: t.replace("m.xc.msky130_fd_pr__nfet_01v8",
+                                               "m.xa.msky130_fd_pr__nfet_01v8", 1))
+    fails(run("r3", path), "named twice")

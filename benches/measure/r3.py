@@ -15,8 +15,9 @@ and prints the figures
     points = N        the number of operating points read
     devices = N       the number of devices read
 It fails (status 1, one line on stderr) on a missing file, a log with no
-point, a table line that does not parse, a device missing a parameter, or a
-device that is not in every point.
+point, a table line that does not parse, a device named twice at one point
+(show cuts long names short), a device missing a parameter, or a device that
+is not in every point.
 """
 
 import sys
@@ -48,6 +49,11 @@ def read_points(path):
             points[label] = {}
         elif label is not None and words[0] == "device":
             devices = words[1:]
+            seen = set(points[label])
+            repeated = sorted({d for d in devices if devices.count(d) > 1 or d in seen})
+            if repeated:
+                raise MeasureError(f"{path}:{no}: device {repeated[0]} named twice at "
+                                   f"point {label} (names cut short by show?)")
         elif label is not None and devices is not None and words[0] in PARAMS:
             values = words[1:]
             if len(values) != len(devices):
