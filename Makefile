@@ -8,6 +8,8 @@
 #                 pending list
 #   make blocks   the mux's block bench outside sign-off (benches/blocks), at tt
 #   make r3       the R3 operating points at ss -40 C 1.62 V (docs/design-review.md)
+#   make crossings  each block's shortest bench at the crossing corners, outside
+#                 sign-off (benches/blocks/crossings.toml); logs in build/crossings
 
 .PHONY: all setup test signoff check main blocks r3 clean
 all: seq
@@ -38,6 +40,23 @@ blocks: setup
 
 r3: setup
 	signoff sim benches/blocks/blocks.toml r3_op --corner ss --schematic
+
+CROSSING_CORNERS = ss_hot ff_cold_low ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES = mux ac transfer offset stab startup wake
+
+.PHONY: crossings
+crossings: setup seq
+	@mkdir -p build/crossings
+	@failed=0; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench-$$corner.log; at=; \
+	  [ $$bench = mux ] && at="--at off_level=0,1"; \
+	  signoff sim benches/blocks/crossings.toml $$bench --corner $$corner --samples 0 $$at \
+	    --out build/crossings/$$bench-$$corner > $$log 2>&1; rc=$$?; \
+	  echo "---- $$bench at $$corner: exit $$rc"; grep -v '^Not a sign-off' $$log; \
+	  [ $$rc -eq 0 ] || failed=1; \
+	done; done; \
+	exit $$failed
 
 clean:
 	rm -rf build
