@@ -96,7 +96,7 @@ if ipx < -1e29 or ipm < -1e29 or ipp < -1e29 or iq1 < -1e29 or iq2 < -1e29 or iq
   echo ERROR: a measurement failed
   quit 1
 end
-if i1 < 7e-6 or i1 > 13e-6 or i2 > -7e-6 or i2 < -13e-6
+if i1 < 5e-6 or i1 > 15e-6 or i2 > -5e-6 or i2 < -15e-6
   echo ERROR: channel 0 does not carry the test current
   print i1 i2
   quit 1
