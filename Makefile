@@ -12,6 +12,8 @@
 #   make r3       the R3 operating points at ss -40 C 1.62 V (doc/design_review.rst)
 #   make leak     one kit flop's leakage at the power-down row's corner and at its
 #                 Liberty's corners, extracted and as the kit's netlist
+#   make crossings  each block's shortest bench at the crossing corners, outside
+#                 sign-off (benches/blocks/crossings.toml); logs in build/crossings
 
 .PHONY: all setup test signoff check main blocks r3 leak clean layout layout-png
 all: seq layout
@@ -66,6 +68,23 @@ layout-png: $(LAYOUTS:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	mkdir -p doc
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900
+
+CROSSING_CORNERS = ss_hot ff_cold_low ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES = mux ac transfer offset stab startup wake
+
+.PHONY: crossings
+crossings: setup seq
+	@mkdir -p build/crossings
+	@failed=0; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench-$$corner.log; at=; \
+	  [ $$bench = mux ] && at="--at off_level=0,1"; \
+	  signoff sim benches/blocks/crossings.toml $$bench --corner $$corner --samples 0 $$at \
+	    --out build/crossings/$$bench-$$corner > $$log 2>&1; rc=$$?; \
+	  echo "---- $$bench at $$corner: exit $$rc"; grep -v '^Not a sign-off' $$log; \
+	  [ $$rc -eq 0 ] || failed=1; \
+	done; done; \
+	exit $$failed
 
 clean:
 	rm -rf build
