@@ -55,7 +55,7 @@ leak: setup
 	  signoff sim benches/blocks/leak.toml dff_leak --corner $$c --schematic --out build/leak || exit 1; \
 	done
 
-LAYOUTS := bias ccii_oc
+LAYOUTS := bias ccii_oc ccii
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -188,22 +188,44 @@ class Mos:
 
 
 def row(drawing, flavour, x, edge, specs, gate, gap=0.6):
-    """Devices side by side from x, their gate-side edges on one line: specs are (w, l, nets, diode)."""
+    """Devices side by side from x, their gate-side edges on one line: specs are (w, l, nets, diode).
+    gap is one spacing, or a list of them, one after each device."""
+    gaps = list(gap) if isinstance(gap, (list, tuple)) else [gap] * len(specs)
     placed = []
-    for w, l, nets, diode in specs:
+    for (w, l, nets, diode), space in zip(specs, gaps):
         placed.append(Mos(drawing, flavour, x, edge - w if gate == "top" else edge, w, l, nets, gate, diode))
-        x += 2 * SD + l + gap
+        x += 2 * SD + l + space
     return placed
 
 
-def implants(drawing, flavour, devices):
-    """The implant, threshold and native layers over a group of devices of one flavour."""
+def tap(drawing, net, kind, x1, y1, x2, y2):
+    """A contacted tap strip on li without metal, in its own implant: kind "p" or "n"."""
+    d = drawing
+    d.rect("tap", x1, y1, x2, y2)
+    d.rect("li", x1, y1, x2, y2, net)
+    if x2 - x1 > y2 - y1:
+        for cx in cuts(x1, x2, margin=0.15):
+            d.rect("licon", cx, (y1 + y2 - CUT) / 2, cx + CUT, (y1 + y2 + CUT) / 2)
+    else:
+        for cy in cuts(y1, y2, margin=0.15):
+            d.rect("licon", (x1 + x2 - CUT) / 2, cy, (x1 + x2 + CUT) / 2, cy + CUT)
+    d.rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    return db.DBox(x1, y1, x2, y2)
+
+
+def implants(drawing, flavour, devices, holes=()):
+    """The implant, threshold and native layers over a group of devices of one flavour; holes are
+    tap strips inside the group, which keep their own implant."""
     implant, threshold, native, tip = FLAVOURS[flavour]
     diff, gates = db.DBox(), db.DBox()
     for device in devices:
         diff += device.diff_box
         gates += device.gate_box
-    drawing.rect(implant, diff.left - 0.125, diff.bottom - 0.125, diff.right + 0.125, diff.top + 0.125)
+    dbu = drawing.layout.dbu
+    region = db.Region(db.DBox(diff.left - 0.125, diff.bottom - 0.125, diff.right + 0.125, diff.top + 0.125).to_itype(dbu))
+    for hole in holes:
+        region -= db.Region(hole.enlarged(0.125, 0.125).to_itype(dbu))
+    drawing.cell.shapes(drawing.layout.layer(*LAYERS[implant])).insert(region)
     if threshold:
         drawing.rect("lvtn", gates.left - 0.18, gates.bottom - 0.18, gates.right + 0.18, gates.top + 0.18)
     if native:
@@ -214,24 +236,28 @@ def implants(drawing, flavour, devices):
         drawing.rect("hvntm", diff.left - 0.185, diff.bottom - 0.185, diff.right + 0.185, diff.top + 0.185)
 
 
-def ring(drawing, net, x1, y1, x2, y2, kind, thick=False, width=0.29):
+def ring(drawing, net, x1, y1, x2, y2, kind, thick=False, width=0.29, metal=True):
     """A contacted tap ring round the box given: kind "p" in the substrate or "n" in an n-well
-    of its own. thick covers the ring and all inside it with thick oxide (nfet_03v3_nvt)."""
+    of its own. thick covers the ring and all inside it with thick oxide (nfet_03v3_nvt).
+    Without metal the ring stops at li, so that met1 can cross it (see ring_terminal)."""
     d = drawing
     ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
     for box in ((ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)):
         d.rect("tap", *box)
         d.rect("li", *box, net)
-        d.rect("m1", *box, net)
+        if metal:
+            d.rect("m1", *box, net)
     inset = (width - CUT) / 2
     for yy in (oy1, y2):
         for cx in cuts(ox1, ox2, margin=0.15):
             d.rect("licon", cx, yy + inset, cx + CUT, yy + inset + CUT)
-            d.rect("mcon", cx, yy + inset, cx + CUT, yy + inset + CUT)
+            if metal:
+                d.rect("mcon", cx, yy + inset, cx + CUT, yy + inset + CUT)
     for xx in (ox1, x2):
         for cy in cuts(y1, y2, margin=0.25):
             d.rect("licon", xx + inset, cy, xx + inset + CUT, cy + CUT)
-            d.rect("mcon", xx + inset, cy, xx + inset + CUT, cy + CUT)
+            if metal:
+                d.rect("mcon", xx + inset, cy, xx + inset + CUT, cy + CUT)
     outer = db.DBox(ox1 - 0.125, oy1 - 0.125, ox2 + 0.125, oy2 + 0.125).to_itype(d.layout.dbu)
     inner = db.DBox(x1 + 0.125, y1 + 0.125, x2 - 0.125, y2 - 0.125).to_itype(d.layout.dbu)
     implant = d.layout.layer(*LAYERS["psdm" if kind == "p" else "nsdm"])
@@ -241,6 +267,15 @@ def ring(drawing, net, x1, y1, x2, y2, kind, thick=False, width=0.29):
     if thick:
         d.rect("hvi", ox1 - 0.185, oy1 - 0.185, ox2 + 0.185, oy2 + 0.185)
     return db.DBox(ox1, oy1, ox2, oy2)
+
+
+def ring_terminal(drawing, net, box, length=1.0):
+    """A met1 pad on the top of the left side of a ring drawn without metal, as a Terminal."""
+    x, top = box.left + 0.145, box.top
+    for cy in cuts(top - length, top, margin=0.06):
+        drawing.rect("mcon", x - CUT / 2, cy, x + CUT / 2, cy + CUT)
+    drawing.rect("m1", x - STUB / 2, top - length, x + STUB / 2, top, net)
+    return Terminal(drawing, net, x, top - length, top)
 
 
 class Resistor:
