@@ -132,29 +132,36 @@ for net, end, side in heads:
     made.reach(net, x)
     channels.append(made)
 
-# nmos: the degenerated lower sources, the cascodes and input pair, the mirrors with the
-# natives and the separate-well pmos
+# nmos: the degenerated lower sources with M8 in a well on XF beside them, the cascodes and
+# input pair, the mirrors with the natives, M9 and M9R in wells on their sources
 yn = top_r + 0.29 + 1.6 + 0.29
 dummy = (28, 7, ("VSS", "VSS", "VSS"), True)
 row_a = [dummy] + ml_a + [dummy]
 row_b = [dummy] + ml_b + [dummy]
-ends_a, y = channel(yn + 0.6, end_nets(row_a, ["VSS", "N", "NR"]))
+follower = (60, 0.5, ("N", "GP", "XF"), False)   # M8
+ends_a, y = channel(yn + 0.6, end_nets(row_a, ["VSS", "N", "NR", "GP"]))
 edge = y + 0.8 + 28
 alternate = [1.2, 0.6] * 7
 every_other = range(0, 13, 2)
 devices_a = row(d, "nfet_01v8", LEFT + 1.0, edge, row_a, "top", alternate)
 middle = edge + 1.1
-band("VSS", "p", middle)
+x = devices_a[-1].diff_box.right + 3.0
+band("VSS", "p", middle, x - 2.0)
 holes_a = columns("VSS", "p", devices_a, every_other, edge - 28, middle)
 gates_ml, y = channel(edge + 1.0, ["QL"])
 edge = y + 0.7
 devices_b = row(d, "nfet_01v8", LEFT + 1.0, edge, row_b, "bottom", alternate)
 holes_b = columns("VSS", "p", devices_b, every_other, middle + 0.29, edge + 28)
-ends_b, y = channel(edge + 28 + 0.8, end_nets(row_b, ["VSS", "N", "NR"]))
+m8 = row(d, "pfet_01v8_lvt", x + 1.0, edge + 28 - 60, [follower], "bottom")[0]
+implants(d, "pfet_01v8_lvt", [m8])
+box = ring(d, "XF", x, m8.y - 1.0, m8.diff_box.right + 1.0, edge + 28 + 0.6, "n", metal=False)
+ends_b, y = channel(box.top + 0.8, end_nets(row_b + [follower], ["VSS", "N", "NR"]))
 implants(d, "nfet_01v8", devices_a, holes_a)
 implants(d, "nfet_01v8", devices_b, holes_b)
 connect(devices_a, gates_ml, ends_a)
 connect(devices_b, gates_ml, ends_b)
+ends_a.take(m8.gate)
+ends_b.take(m8.source, m8.drain, ring_terminal(d, "XF", box))
 supply(ends_a, "VSS")
 supply(ends_b, "VSS")
 
@@ -180,7 +187,7 @@ connect(lvt, gates_in, ends_in)
 supply(ends_in, "VSS")
 
 # mirrors of IBCC, the NB strings, the boost and the enable devices; then the natives in
-# their thick ring, M9 and M9R in wells on their sources, and M8 in a well on XF
+# their thick ring, M9 and M9R in wells on their sources
 mirror_dummy = (2, 4, ("VSS", "VSS", "VSS"), True)
 mirrors = [
     mirror_dummy,
@@ -211,8 +218,7 @@ natives = [
 ]
 diamond = (10, 0.5, ("GP", "GP", "VB"), True)   # M9
 replica = (10, 0.5, ("GPR", "GPR", "VA"), True)   # M9R
-follower = (60, 0.5, ("N", "GP", "XF"), False)   # M8
-specs = mirrors + natives + [diamond, replica, follower]
+specs = mirrors + natives + [diamond, replica]
 gates_t, y = channel(y + 0.8, gate_nets(specs))
 edge = y + 2.0
 gaps = [0.8] * len(mirrors)
@@ -228,14 +234,14 @@ implants(d, "nfet_03v3_nvt", native)
 box = ring(d, "VSS", x, edge - 1.0, native[-1].diff_box.right + 1.0, edge + 30.6, "p", thick=True, metal=False)
 wells = [ring_terminal(d, "VSS", box)]
 placed = []
-for spec, net in ((diamond, "VB"), (replica, "VA"), (follower, "XF")):
+for spec, net in ((diamond, "VB"), (replica, "VA")):
     x = box.right + 3.0
     device = row(d, "pfet_01v8_lvt", x + 1.0, edge, [spec], "bottom")
     implants(d, "pfet_01v8_lvt", device)
     box = ring(d, net, x, edge - 1.0, device[0].diff_box.right + 1.0, edge + spec[0] + 0.6, "n", metal=False)
     wells.append(ring_terminal(d, net, box))
     placed += device
-ends_t, y = channel(edge + 60 + 0.6 + 0.29 + 0.8, end_nets(specs, ["VSS"]))
+ends_t, y = channel(edge + 30 + 0.6 + 0.29 + 0.8, end_nets(specs, ["VSS"]))
 connect(standard + native + placed, gates_t, ends_t)
 ends_t.take(*wells)
 supply(ends_t, "VSS")
