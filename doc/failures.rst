@@ -106,3 +106,15 @@ Benches and measurement
     planted slip is the shunt switch's polarity, which sends ~5% of the pad current into Y
     (function_tt reads 2.95%); the runner exits 0 with its figures and leaves judging them
     to the rows (``--gate`` for ``make test``).
+
+Layout
+------
+
+22. **Latch-up distance in the first ccii layout.** Magic's LU.2 and LU.3 marked 262
+    source and drain strips more than 15 µm from a tap of their own kind (``signoff run
+    signoff/ccii.toml --only drc,lvs``, extracted layout): the taps were only the rings
+    round each region, and the ML, MU and pg mirror devices are 28 to 38 µm tall. Fix:
+    a tap strip on li along the gate side of every row, joined to the ring's sides, and
+    tap columns in every other gap of the rows whose devices are taller than 12 µm. The
+    strips stop at li, so the met1 stubs cross them, and the row's implant has a hole
+    round each column.

@@ -54,7 +54,44 @@ def test_diode_joins_gate_and_drain_only():
     assert drawing.shorts() == []
 
 
-@pytest.mark.parametrize("block", ["bias", "ccii_oc"])
+def test_row_takes_a_gap_after_each_device():
+    drawing = devices.Drawing("gaps")
+    spec = (1, 0.5, ("d", "g", "s"), False)
+    placed = devices.row(drawing, "nfet_01v8", 0, 0, [spec] * 3, "bottom", [1.2, 0.6, 0.6])
+    lefts = [device.diff_box.left for device in placed]
+    assert lefts == pytest.approx([0, 1.08 + 1.2, 2 * 1.08 + 1.8])
+
+
+def test_tap_strip_keeps_its_own_implant():
+    drawing = devices.Drawing("holes")
+    spec = (4, 1, ("d", "g", "s"), False)
+    placed = devices.row(drawing, "nfet_01v8", 0, 0, [spec] * 2, "bottom", [1.2, 0.6])
+    middle = (placed[0].diff_box.right + placed[1].diff_box.left) / 2
+    strip = devices.tap(drawing, "VSS", "p", middle - 0.145, -1.2, middle + 0.145, 4)
+    devices.implants(drawing, "nfet_01v8", placed, [strip])
+
+    def region(layer):
+        return klayout.Region(drawing.cell.shapes(drawing.layout.layer(*devices.LAYERS[layer]))).merged()
+
+    assert (region("nsdm") & region("psdm")).is_empty()
+    assert (region("tap") - region("psdm")).is_empty()
+    assert (region("diff") - region("nsdm")).is_empty()
+
+
+def test_ring_without_metal_is_joined_by_its_terminal():
+    drawing = devices.Drawing("bare")
+    box = devices.ring(drawing, "VB", 0, 0, 4, 6, "n", metal=False)
+    assert klayout.Region(drawing.cell.shapes(drawing.layout.layer(68, 20))).is_empty()
+    assert klayout.Region(drawing.cell.shapes(drawing.layout.layer(67, 44))).is_empty()
+    terminal = devices.ring_terminal(drawing, "VB", box)
+    terminal.to(box.top + 1.0)
+    metal = klayout.Region(drawing.cell.shapes(drawing.layout.layer(68, 20))).merged()
+    contacts = klayout.Region(drawing.cell.shapes(drawing.layout.layer(67, 44)))
+    assert metal.count() == 1 and not contacts.is_empty()
+    assert (contacts - klayout.Region(drawing.cell.shapes(drawing.layout.layer(67, 20)))).is_empty()
+
+
+@pytest.mark.parametrize("block", ["bias", "ccii_oc", "ccii"])
 def test_block_scripts_write_their_gds(tmp_path, block):
     gds = tmp_path / f"{block}.gds"
     subprocess.run([sys.executable, str(ROOT / "layout" / f"{block}.py"), str(gds)], check=True)
