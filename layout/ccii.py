@@ -323,42 +323,47 @@ supply(ends_a, "VDD")
 supply(ends_b, "VDD")
 ring(d, "VDD", LEFT, yp, RIGHT, y + 0.3, "n")
 
-# nets between channels on met3, the capacitors' plates on met4
-count = {}
+# capacitors beside the resistors, CK beside the natives; each plate on a met4 bar to its trunk
+caps = []
+y = 2.0
+for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (15, "GN", "VB"), (15, "GP", "VB")):
+    caps.append((RIGHT - 3.0 - size, y, size, top, bottom))
+    y += size + 2.0
+caps.append((RIGHT - 11.0, gates_t.y["IBCC"] + 24.0, 8, "ENA", "bst"))
+plates = []
+for x, y, size, top, bottom in caps:
+    plates += [(top, y + size * 0.7), (bottom, y + size * 0.3)]
+
+# nets between channels on met3; trunks whose spans are apart share a column
+spans = {}
 for made in channels:
-    for net in made.y:
-        count[net] = count.get(net, 0) + 1
+    for net, y in made.y.items():
+        spans.setdefault(net, []).append(y)
+for net, y in plates:
+    spans[net].append(y)
 trunks = {}
-for net in sorted(count, key=lambda net: min(made.y[net] for made in channels if net in made.y)):
-    if count[net] > 1 or net in ("GN", "GP", "VB", "VCP", "ENA", "bst"):
-        trunks[net] = RIGHT + 1.5 + 0.8 * len(trunks)
-        tie(d, channels, net, trunks[net])
+columns_top = []
+for net in sorted(spans, key=lambda net: min(spans[net])):
+    if len(spans[net]) == 1:
+        continue
+    low, high = min(spans[net]), max(spans[net])
+    free = next((k for k, top in enumerate(columns_top) if top + 1.0 < low), len(columns_top))
+    if free == len(columns_top):
+        columns_top.append(high)
+    columns_top[free] = high
+    trunks[net] = RIGHT + 1.5 + 0.7 * free
+    tie(d, channels, net, trunks[net])
+    d.rect("m3", trunks[net] - 0.2, low - 0.2, trunks[net] + 0.2, high + 0.2, net)
 for made in channels:
     made.draw()
 
-
-def plate(net, x, y):
-    """A met4 bar at y from x to the net's trunk, the trunk run on to y in met3."""
-    xt = trunks[net]
-    ys = [made.y[net] for made in channels if net in made.y]
-    d.rect("m3", xt - 0.2, min(ys + [y]) - 0.2, xt + 0.2, max(ys + [y]) + 0.2, net)
-    via3(d, xt, y)
-    d.rect("m4", x, y - 0.4, xt + 0.3, y + 0.4, net)
-
-
-def capacitor(x, y, size, top, bottom):
+for x, y, size, top, bottom in caps:
     cap = Mim(d, x, y, size, size, (top, bottom))
-    plate(top, cap.box.right - 1.0, y + size * 0.7)
+    for net, yy, start in ((top, y + size * 0.7, cap.box.right - 1.0), (bottom, y + size * 0.3, cap.box.right + 1.2)):
+        via3(d, trunks[net], yy)
+        d.rect("m4", start, yy - 0.4, trunks[net] + 0.3, yy + 0.4, net)
     d.rect("m3", cap.box.right, y + size * 0.3 - 0.5, cap.box.right + 2.0, y + size * 0.3 + 0.5, bottom)
     via3(d, cap.box.right + 1.5, y + size * 0.3)
-    plate(bottom, cap.box.right + 1.2, y + size * 0.3)
-    return y + size + 2.0
-
-
-y = 2.0
-for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (15, "GN", "VB"), (15, "GP", "VB")):
-    y = capacitor(RIGHT - 3.0 - size, y, size, top, bottom)
-capacitor(RIGHT - 3.0 - 8, gates_t.y["IBCC"] + 24.0, 8, "ENA", "bst")
 
 # ports
 d.label("m2", "VDD", RING_X, ends_b.y["VDD"])
