@@ -14,14 +14,14 @@ main -- pin_conveyor, the whole macro with its sequencer as kit cells: power-up,
 * Timeline (us):
 *   0-10      VDD ramps 0 -> {vdd}; PD tracks VDD (held high until VDD is full), CLK
 *             runs with its high level tracking VDD, SEL = 0
-*   11        PD falls; READY rises about 3.35 us later (2 + 20 + 12 clocks)
+*   11        PD falls; READY rises about 4.15 us later (2 + 20 + 20 clocks)
 *   15-17     I(PAD0) = +40 uA (overload); 17-19: -40 uA
 *   19-21     PAD0 pulled to VDD through 1 kOhm; 21-23: to VSS through 1 kOhm
 *   23-33     I(PAD0) = -20, -10, 0, +10, +20 uA, 2 us each
-*   33        SEL0 rises (pad 1 at -15 uA): READY falls at once, rises ~1.65 us later
-*   35.8      end
+*   33        SEL0 rises (pad 1 at -15 uA): READY falls at once, rises ~2.45 us later
+*   36.6      end
 * Windows: the last 0.8 us of each step less 0.1 us before the next edge (the first one
-* from 24.4 us), and 35.0-35.7 on pad 1; they sit > 1 us after the last disturbance, the same at every corner (the
+* from 24.4 us), and 35.8-36.5 on pad 1; they sit > 1 us after the last disturbance, the same at every corner (the
 * sequence is counted in clocks, so READY does not move with the corner).
 *
 * Figures: the README's table of results (the CI run of signoff). At every corner the worst
@@ -33,7 +33,7 @@ main -- pin_conveyor, the whole macro with its sequencer as kit cells: power-up,
 * at zero current. A first, short transient runs the same timeline counted from PD's fall
 * (tp) with a 1 us ramp and PD falling at 1.5 us (tr, tp), the levels of tp+4..tp+8 us at
 * +-20 uA (ia, ib), the rail pulls moved out of the run (tsw) and the SEL change at
-* tp+8 us (tsel), to 12.1 us. Rtot and V0 come from the two pad-0 levels, pad 1's Rtot
+* tp+8 us (tsel), to 12.9 us. Rtot and V0 come from the two pad-0 levels, pad 1's Rtot
 * from its one level with pad 0's V0 (both pads reach the same X node). alterparam +
 * reset, then the full transient with those values and the 10 us ramp (signoff keeps the
 * run's mismatch sample).
@@ -121,7 +121,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ---- 1: calibration: 1 us ramp, PD falls at 1.5 us, +-20 uA, SEL change at 9.5 us ----
-tran 1n 12.1u 0 5n
+tran 1n 12.9u 0 5n
 let half = 0.5 * vecmax(v(vdd))
 let c_ia = 1
 let c_ib = 1
@@ -165,7 +165,7 @@ alterparam tsel = 33u
 reset
 
 * ---- 2: the full run ----
-tran 1n 35.8u 0 5n
+tran 1n 36.6u 0 5n
 let half = 0.5 * vecmax(v(vdd))
 let m_tready0 = -1
 let m_tsel = -1

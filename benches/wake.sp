@@ -16,7 +16,7 @@ wake -- wake-up of pin_conveyor: PD release to a valid Z, the whole macro with i
 * once the channel conveys; while the mux is open (power-down and the sequencer's bias
 * count) the pad just charges its 2 pF to that level, and dumps it into X when EN0
 * closes (rtl/seq.sv: ENA at the second clock edge after PD falls, EN0 N_BIAS = 20 clocks
-* later, READY N_READY = 12 clocks after that).
+* later, READY N_READY = 20 clocks after that).
 *
 * Setting the current: I(PAD) = (Vs - V(X)) / Rpath, with Rpath = 10 kOhm + pad cell +
 * mux (V(X) is held at Y plus the conveyor's X-Y offset). A first, shorter transient
@@ -37,7 +37,7 @@ wake -- wake-up of pin_conveyor: PD release to a valid Z, the whole macro with i
 * (sequencer alone, tt, schematic: ENA at the 8th edge, counter erratic); chgtol = 1e-16
 * put the sequencer alone right, state for state against a 0.1 ns maximum step, but in
 * the whole macro with a 5 ns maximum step READY still came ~9 clocks early (wake, tt).
-* chgtol = 1e-16 with a 1 ns maximum step gives READY at the RTL's 34th edge (wake, tt).
+* chgtol = 1e-16 with a 1 ns maximum step gives READY at the edge that the RTL counts (wake, tt).
 .option chgtol=1e-16
 .include $ROOT/spice/pin_conveyor.spice
 
@@ -86,26 +86,26 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z CLK PD SEL0 SEL1 READY VDD VSS pin_conveyor
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* ---- calibration: PD released at 0.1 us, READY by ~3.4 us, levels over 3.6-4.1 us ----
+* ---- calibration: PD released at 0.1 us, READY by ~4.2 us, levels over 4.4-4.9 us ----
 alterparam tpd = 0.1u
 reset
-tran 1n 4.1u 0 1n
+tran 1n 4.9u 0 1n
 let c_ip = 0
 let c_vx = -1
 let c_vs = -1
 let c_rdy = -10
 let c_vdd = -1
-meas tran c_ip avg i(vp0) from=3.6u to=4.1u
-meas tran c_vx avg v(xdut.x) from=3.6u to=4.1u
-meas tran c_vs avg v(s0) from=3.6u to=4.1u
-meas tran c_rdy min v(ready) from=3.6u to=4.1u
-meas tran c_vdd avg v(vdd) from=3.6u to=4.1u
+meas tran c_ip avg i(vp0) from=4.4u to=4.9u
+meas tran c_vx avg v(xdut.x) from=4.4u to=4.9u
+meas tran c_vs avg v(s0) from=4.4u to=4.9u
+meas tran c_rdy min v(ready) from=4.4u to=4.9u
+meas tran c_vdd avg v(vdd) from=4.4u to=4.9u
 if (c_ip < 5e-6) or (c_vx < 0) or (c_vs < 0) or (c_rdy = -10) or (c_vdd < 0)
   echo wake: FAIL: calibration: a measurement failed or I(PAD) is not flowing
   quit 1
 end
 if c_rdy < 0.5*c_vdd
-  echo wake: FAIL: calibration: READY is not high over 3.6-4.1 us
+  echo wake: FAIL: calibration: READY is not high over 4.4-4.9 us
   quit 1
 end
 let c_rpath = (c_vs - c_vx) / c_ip
@@ -117,9 +117,9 @@ alterparam rpath = $&c_rpath
 alterparam vx = $&c_vx
 alterparam tpd = 1u
 reset
-* ---- the wake-up: PD falls at 1 us, record to 8 us (Z valid 2.2-2.5 us after PD at
-* the three corners, schematic: the last fifth, 6.6-8 us, is a settled tail of over 3 us) ----
-tran 1n 8u 0 1n
+* ---- the wake-up: PD falls at 1 us, record to 9 us (Z valid 2.9-3.5 us after PD at the
+* three corners, schematic: the last fifth, 7.2-9 us, is a settled tail of over 3 us) ----
+tran 1n 9u 0 1n
 let iz = i(vmp) - i(vzp)
 let ipad = i(vp0)
 let ready = v(ready)

@@ -40,7 +40,7 @@
 
 module seq #(
     parameter int N_BIAS  = 20,  // ENA to EN closing, cycles (>= 2): bias start and conveyor settle
-    parameter int N_READY = 12   // EN closing to READY, cycles (>= 1): connect and Z settle
+    parameter int N_READY = 20   // EN closing to READY, cycles (>= 1): connect and Z settle
 ) (
     input  logic CLK,
     input  logic PD,
