@@ -165,14 +165,16 @@ ends_b.take(m8.source, m8.drain, ring_terminal(d, "XF", box))
 supply(ends_a, "VSS")
 supply(ends_b, "VSS")
 
-# lower cascodes with the VCN diode, then the input pair
+# lower cascodes with the VCN diode, then the input pair in common centroid
 lvt_dummy = (2, 0.5, ("VSS", "VSS", "VSS"), True)
 mzn = [(2, 0.5, ("Z", "VCN", "N"), False)] * 16
 mznr = [(2, 0.5, ("QL", "VCN", "NR"), False)] * 32
 cascodes = [lvt_dummy] + pattern("RNRRNR" * 8, {"N": mzn, "R": mznr}) + [lvt_dummy]
 cascodes += [(2, 0.5, ("VCN", "VCN", "SCN"), True), lvt_dummy]   # MCNB1
-pair_dummy = (10, 1, ("VSS", "VSS", "VSS"), True)
-pair = [pair_dummy, (10, 1, ("VA", "Y", "tail"), False), (10, 1, ("VB", "XS", "tail"), False), pair_dummy]
+pair_dummy = (5, 1, ("VSS", "VSS", "VSS"), True)
+m1 = (5, 1, ("VA", "Y", "tail"), False)
+m2 = (5, 1, ("VB", "XS", "tail"), False)
+pair = [pair_dummy, m1, m2, m2, m1, pair_dummy]
 boost = [(4, 0.5, ("bst", "QL", "VSS"), False)]   # MBQ
 specs = cascodes + pair + boost
 gates_in, y = channel(y + 0.8, gate_nets(specs))
@@ -181,7 +183,7 @@ lvt = row(d, "nfet_01v8_lvt", LEFT + 1.0, edge, cascodes, "bottom")
 lvt += row(d, "nfet_01v8_lvt", lvt[-1].diff_box.right + 2.0, edge, pair, "bottom")
 lvt += row(d, "nfet_01v8_lvt", lvt[-1].diff_box.right + 2.0, edge, boost, "bottom")
 band("VSS", "p", edge - 1.2)
-ends_in, y = channel(edge + 10 + 0.8, end_nets(specs, ["VSS"]))
+ends_in, y = channel(edge + 5 + 0.8, end_nets(specs, ["VSS"]))
 implants(d, "nfet_01v8_lvt", lvt)
 connect(lvt, gates_in, ends_in)
 supply(ends_in, "VSS")

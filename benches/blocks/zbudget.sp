@@ -279,14 +279,14 @@ let const.tot = const.tot + sg^2
 echo mzn_na_mv = $&s
 echo mzn_sigma_na = $&sg
 
-* m1: 1 unit(s), sigma(Vt) 1.7253 mV
-let d = @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]
+* m1: 2 unit(s), sigma(Vt) 2.44 mV
+let d = @m.xdut.xcc.xm1a.msky130_fd_pr__nfet_01v8_lvt[delvto]
 set d = "$&d"
-alter @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
+alter @m.xdut.xcc.xm1a.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
 op
 let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 1.7253 * sqrt(1)
+alter @m.xdut.xcc.xm1a.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
+let sg = abs(s) * 2.44 * sqrt(2)
 let const.tot = const.tot + sg^2
 echo m1_na_mv = $&s
 echo m1_sigma_na = $&sg
