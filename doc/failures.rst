@@ -118,3 +118,12 @@ Layout
     tap columns in every other gap of the rows whose devices are taller than 12 µm. The
     strips stop at li, so the met1 stubs cross them, and the row's implant has a hole
     round each column.
+23. **ccii_oc's pair simulated in another model bin than drawn.** MA and MB were one
+    w = 4 device each in the schematic and two w = 2 units each in the layout. LVS
+    matched, because parallel units merge, but nfet_01v8_lvt at w = 2 takes the kit's
+    1.65–3.0 µm bin and at w = 4 the 3.01–5.0 µm one, so the schematic gave 35.21 dB of
+    gain at vcm = 0.9 V and the extracted layout 34.84 dB (``signoff sim
+    signoff/ccii_oc.toml ccii_oc_block --corner tt``, with and without ``--schematic``).
+    Fix: the schematic is written as the drawn units (XMA1, XMA2, XMB1, XMB2 at w = 2 with
+    their own junction areas), as bias's M2 and outputs are. The schematic run now reads
+    34.84 dB as well.
