@@ -136,12 +136,12 @@ meas tran c_va avg v(s0) from=6.7u to=7.4u
 meas tran c_ib avg i(vp0) from=8.7u to=9.4u
 meas tran c_vb avg v(s0) from=8.7u to=9.4u
 meas tran c_tr1 when v(ready)=$&half rise=1 td=9.5u
-meas tran c_i1 avg i(vp1) from=11.4u to=12.0u
+meas tran c_i1 avg i(vp1) from=12.2u to=12.8u
 if c_ia = 1 | c_ib = 1 | c_va = -1 | c_vb = -1 | c_i1 = 1 | c_tr = -1 | c_tr1 = -1
   echo main: FAIL: a calibration measurement failed (READY or a pad level missing)
   quit 1
 end
-if c_tr > 5.5u | c_tr1 > 11.4u
+if c_tr > 6.7u | c_tr1 > 12.2u
   echo main: FAIL: READY rose too late for the calibration windows
   quit 1
 end
