@@ -183,17 +183,21 @@ XM4 VB VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * class-AB output stage: diamond M7/M9, followers M6/M8
 XM7 D7 GN VB VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XRD D7 GN VSS sky130_fd_pr__res_high_po w=0.35 l=245
+* CRD bypasses RD, so that the wiring on D7 makes no pole with it
+XCRD D7 GN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
 XM9 GP GP VB VB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM6 P GN XF VSS sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
 XM8 N GP XF XF sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
-XC1 GN VB sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
-XC2 GP VB sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+* C1, C2 large against the follower gates and their drawn wiring, which divide them
+XC1 GN VB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mult=1
+XC2 GP VB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mult=1
 XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1
 XRB VB Y VSS sky130_fd_pr__res_high_po w=0.35 l=1020
 
 * replica diamond on VA
 XM7R D7R GNR VA VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XRDR D7R GNR VSS sky130_fd_pr__res_high_po w=0.35 l=245
+XCRDR D7R GNR sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
 XMSKR GNR IBCC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM9R GPR GPR VA VA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XMBPR D7R pg VDD VDD sky130_fd_pr__pfet_01v8 w=28.5 l=9.5 ad=8.265 as=8.265 pd=57.58 ps=57.58 nf=1
