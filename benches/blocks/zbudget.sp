@@ -1,11 +1,18 @@
-zbudget -- Z offset budget under mismatch, device group by device group
-* The offset bench's fixture at zero input. For each group of matched units the deck
-* shifts the threshold of one unit by 1 mV, prints the change of I(Z) + I(PAD) as
-* NAME_na_mv, and prints NAME_sigma_na = |NAME_na_mv| * sigma(Vt of a unit) * sqrt(units),
-* the group's share of the Z offset's sigma (the kit's mismatch coefficients: nfet_01v8
-* 3.356, nfet_01v8_lvt 5.456, pfet_01v8 5.856, pfet_01v8_lvt 10.89 mV um). Shifting a
-* threshold needs the schematic's device names:
-*   signoff sim benches/blocks/blocks.toml zbudget --corner tt --schematic
+zbudget -- Z offset budget of pin_conveyor under threshold mismatch, group by group
+* For each group of matched units, one unit's threshold is raised by 1 mV (delvto) at
+* zero input, and the change of I(Z) + I(PAD) gives NAME_na_mv. The group's share of the
+* Z offset's sigma is NAME_sigma_na = |NAME_na_mv| * sigma(Vt) * sqrt(units), with
+* sigma(Vt) = slope / sqrt(W * L) of the unit. Signoff simulates the kit's continuous
+* models (libs.tech/combined/continuous), whose models_global.spice gives the slopes as
+* sw_mm_vth0_MODEL: nfet_01v8 3.356, nfet_01v8_lvt 5.456, pfet_01v8 5.856,
+* pfet_01v8_lvt 10.89 and, for nfet_03v3_nvt, sw_mm_vth0_..._nfet_01v8_nat 6.0 mV um.
+* models_fet.spice scales the term in delvto by a geometry factor for nfet_01v8
+* (0.97 to 1.24 here) and by 1.37 * (0.974 + 0.26 / W) for nfet_03v3_nvt; the slopes
+* below include it. RL and RLR are shifted by 1% in body and head separately, against
+* models_resistors.spice: sw_mm_..._res_high_po 0.0206 / sqrt(W * L) of the body (0.149%)
+* and sw_mm_..._res_generic_po_head 0.063 / sqrt(W) of the head (4.45%), at w = 2, l = 96.
+* Delvto needs the schematic's device names:
+*   signoff sim benches/blocks/blocks.toml zbudget --corner tt --schematic --out build/zb
 .param cpad = 2e-12
 .param off_level = 0
 .option reltol=1e-6 abstol=1e-13 vntol=1e-8
@@ -49,6 +56,44 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conv
 .control
 set num_threads=1
 
+* groups: name, first unit, model, units, slope
+set names =  ( mu       mur       mp0       ml       mlr       mzp       mzpr       mzn       mznr       )
+set units =  ( xcc.xmu1 xcc.xmur1 xcc.xmp0a xcc.xml1 xcc.xmlr1 xcc.xmzp1 xcc.xmzpr1 xcc.xmzn1 xcc.xmznr1 )
+set models = ( pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt )
+set counts = ( 12       12        2         12       12        16        8          16        32         )
+set slopes = ( 5.856    5.856     5.856     3.269    3.269     10.89     10.89      5.456     5.456      )
+
+set names =  ( $names  mb      mbr      mnb1      mnb2      mnbr1      mnbr2      mpu      mpur      mbb       )
+set units =  ( $units  xcc.xmb xcc.xmbr xcc.xmnb1 xcc.xmnb2 xcc.xmnbr1 xcc.xmnbr2 xcc.xmpu xcc.xmpur xcc.xmbb1 )
+set models = ( $models pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8_lvt )
+set counts = ( $counts 1       1        1         1         1          1          1        1         8         )
+set slopes = ( $slopes 10.89   10.89    3.659     3.659     3.659      3.659      5.856    5.856     10.89     )
+
+set names =  ( $names  mpc      mcnb1      m1      m2      m3      m4      mt      mn0      mnp      )
+set units =  ( $units  xcc.xmpc xcc.xmcnb1 xcc.xm1 xcc.xm2 xcc.xm3 xcc.xm4 xcc.xmt xcc.xmn0 xcc.xmnp )
+set models = ( $models pfet_01v8 nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 )
+set counts = ( $counts 1        1          1       1       1       1       1       1        1        )
+set slopes = ( $slopes 5.856    5.456      5.456   5.456   10.89   10.89   3.316   3.371    3.371    )
+
+set names =  ( $names  m6      m8      m7      m7r      m9      m9r      mbp      mbpr      mbn      mbnr      msk      mskr      )
+set units =  ( $units  xcc.xm6 xcc.xm8 xcc.xm7 xcc.xm7r xcc.xm9 xcc.xm9r xcc.xmbp xcc.xmbpr xcc.xmbn xcc.xmbnr xcc.xmsk xcc.xmskr )
+set models = ( $models nfet_03v3_nvt pfet_01v8_lvt nfet_03v3_nvt nfet_03v3_nvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 )
+set counts = ( $counts 1       1       1       1        1       1        1        1         1        1         1        1         )
+set slopes = ( $slopes 8.078   10.89   8.434   8.434    10.89   10.89    5.856    5.856     3.701    3.701     4.146    4.146     )
+
+* ccii_oc's input pair and mirror
+set names =  ( $names  oc_ma   oc_mb   oc_mpa   oc_mpb   )
+set units =  ( $units  xoc.xma xoc.xmb xoc.xmpa xoc.xmpb )
+set models = ( $models nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt )
+set counts = ( $counts 1       1       1        1        )
+set slopes = ( $slopes 5.456   5.456   10.89    10.89    )
+
+* resistor groups: name, first unit's part, units, sigma in %
+set rnames =  ( rl_body            rl_head            rlr_body            rlr_head            )
+set rparts =  ( xcc.xrl1.rbody     xcc.xrl1.rhead     xcc.xrlr1.rbody     xcc.xrlr1.rhead     )
+set rcounts = ( 12                 12                 12                  12                  )
+set rsigmas = ( 0.1487             4.455              0.1487              4.455               )
+
 * zero input
 alter vs0 dc = 1.13
 op
@@ -60,274 +105,80 @@ alter vs0 dc = $&v0
 op
 let iz0 = i(vmp) - i(vzp) + i(vp0)
 set iz0 = "$&iz0"
+let iz0_na = iz0 * 1e9
+echo iz0_na = $&iz0_na
 
-let const.tot = 0
+* transistor groups
+set k = 0
+set tot = 0
+set shares = ( )
+foreach name $names
+  let kk = $k + 1
+  set k = "$&kk"
+  set dev = m.xdut.{$units[$k]}.msky130_fd_pr__{$models[$k]}
+  let w = @{$dev}[w] * 1e6
+  let l = @{$dev}[l] * 1e6
+  let sv = $slopes[$k] / sqrt(w * l)
+  set sv = "$&sv"
+  let d = @{$dev}[delvto]
+  set d = "$&d"
+  alter $dev delvto = $d + 1e-3
+  op
+  let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
+  alter $dev delvto = $d
+  let sg = abs(s) * $sv * sqrt($counts[$k])
+  let t = $tot + sg^2
+  set tot = "$&t"
+  set shares = ( $shares "$&sg" )
+  echo {$name}_vt_mv = $sv
+  echo {$name}_na_mv = $&s
+  echo {$name}_sigma_na = $&sg
+end
 
-* mu: 12 unit(s), sigma(Vt) 0.3445 mV
-let d = @m.xdut.xcc.xmu1.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmu1.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
+* resistor groups
+set k = 0
+foreach name $rnames
+  let kk = $k + 1
+  set k = "$&kk"
+  set part = r.xdut.{$rparts[$k]}
+  let r = @{$part}[resistance]
+  set r = "$&r"
+  let rn = $r * 1.01
+  alter $part resistance = $&rn
+  op
+  let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
+  alter $part resistance = $r
+  let sg = abs(s) * $rsigmas[$k] * sqrt($rcounts[$k])
+  let t = $tot + sg^2
+  set tot = "$&t"
+  set shares = ( $shares "$&sg" )
+  echo {$name}_na_pct = $&s
+  echo {$name}_sigma_na = $&sg
+end
+
+* shares of the variance
+set names = ( $names $rnames )
+set k = 0
+foreach name $names
+  let kk = $k + 1
+  set k = "$&kk"
+  let p = 100 * $shares[$k]^2 / $tot
+  echo {$name}_share_pct = $&p
+end
+let total = sqrt($tot)
+echo total_sigma_na = $&total
+let total3 = 3 * total
+echo total_3sigma_na = $&total3
+
+* the operating point is back at zero input
 op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmu1.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 0.3445 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo mu_na_mv = $&s
-echo mu_sigma_na = $&sg
-
-* mur: 12 unit(s), sigma(Vt) 0.3445 mV
-let d = @m.xdut.xcc.xmur1.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmur1.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmur1.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 0.3445 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo mur_na_mv = $&s
-echo mur_sigma_na = $&sg
-
-* ml: 12 unit(s), sigma(Vt) 0.2397 mV
-let d = @m.xdut.xcc.xml1.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xml1.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xml1.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.2397 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo ml_na_mv = $&s
-echo ml_sigma_na = $&sg
-
-* mlr: 12 unit(s), sigma(Vt) 0.2397 mV
-let d = @m.xdut.xcc.xmlr1.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmlr1.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmlr1.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.2397 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo mlr_na_mv = $&s
-echo mlr_sigma_na = $&sg
-
-* mnb: 2 unit(s), sigma(Vt) 0.839 mV
-let d = @m.xdut.xcc.xmnb1.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmnb1.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmnb1.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.839 * sqrt(2)
-let const.tot = const.tot + sg^2
-echo mnb_na_mv = $&s
-echo mnb_sigma_na = $&sg
-
-* mnbr: 2 unit(s), sigma(Vt) 0.839 mV
-let d = @m.xdut.xcc.xmnbr1.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmnbr1.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmnbr1.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.839 * sqrt(2)
-let const.tot = const.tot + sg^2
-echo mnbr_na_mv = $&s
-echo mnbr_sigma_na = $&sg
-
-* mb: 1 unit(s), sigma(Vt) 2.7225 mV
-let d = @m.xdut.xcc.xmb.msky130_fd_pr__pfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmb.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmb.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 2.7225 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mb_na_mv = $&s
-echo mb_sigma_na = $&sg
-
-* mbr: 1 unit(s), sigma(Vt) 2.7225 mV
-let d = @m.xdut.xcc.xmbr.msky130_fd_pr__pfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmbr.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmbr.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 2.7225 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mbr_na_mv = $&s
-echo mbr_sigma_na = $&sg
-
-* mpu: 1 unit(s), sigma(Vt) 1.464 mV
-let d = @m.xdut.xcc.xmpu.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmpu.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmpu.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 1.464 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mpu_na_mv = $&s
-echo mpu_sigma_na = $&sg
-
-* mpur: 1 unit(s), sigma(Vt) 1.464 mV
-let d = @m.xdut.xcc.xmpur.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmpur.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmpur.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 1.464 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mpur_na_mv = $&s
-echo mpur_sigma_na = $&sg
-
-* mpb: 2 unit(s), sigma(Vt) 1.0352 mV
-let d = @m.xdut.xcc.xmpb1.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmpb1.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmpb1.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 1.0352 * sqrt(2)
-let const.tot = const.tot + sg^2
-echo mpb_na_mv = $&s
-echo mpb_sigma_na = $&sg
-
-* mpbr: 2 unit(s), sigma(Vt) 1.0352 mV
-let d = @m.xdut.xcc.xmpbr1.msky130_fd_pr__pfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmpbr1.msky130_fd_pr__pfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmpbr1.msky130_fd_pr__pfet_01v8[delvto] = $d
-let sg = abs(s) * 1.0352 * sqrt(2)
-let const.tot = const.tot + sg^2
-echo mpbr_na_mv = $&s
-echo mpbr_sigma_na = $&sg
-
-* mnd: 1 unit(s), sigma(Vt) 0.839 mV
-let d = @m.xdut.xcc.xmnd.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmnd.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmnd.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.839 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mnd_na_mv = $&s
-echo mnd_sigma_na = $&sg
-
-* mndr: 1 unit(s), sigma(Vt) 0.839 mV
-let d = @m.xdut.xcc.xmndr.msky130_fd_pr__nfet_01v8[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmndr.msky130_fd_pr__nfet_01v8[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmndr.msky130_fd_pr__nfet_01v8[delvto] = $d
-let sg = abs(s) * 0.839 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mndr_na_mv = $&s
-echo mndr_sigma_na = $&sg
-
-* mx: 1 unit(s), sigma(Vt) 1.364 mV
-let d = @m.xdut.xcc.xmx.msky130_fd_pr__nfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmx.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmx.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 1.364 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mx_na_mv = $&s
-echo mx_sigma_na = $&sg
-
-* mxr: 1 unit(s), sigma(Vt) 1.364 mV
-let d = @m.xdut.xcc.xmxr.msky130_fd_pr__nfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmxr.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmxr.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 1.364 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo mxr_na_mv = $&s
-echo mxr_sigma_na = $&sg
-
-* mzp: 16 unit(s), sigma(Vt) 4.8702 mV
-let d = @m.xdut.xcc.xmzp1.msky130_fd_pr__pfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmzp1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmzp1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 4.8702 * sqrt(16)
-let const.tot = const.tot + sg^2
-echo mzp_na_mv = $&s
-echo mzp_sigma_na = $&sg
-
-* mzn: 16 unit(s), sigma(Vt) 5.456 mV
-let d = @m.xdut.xcc.xmzn1.msky130_fd_pr__nfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xmzn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xmzn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 5.456 * sqrt(16)
-let const.tot = const.tot + sg^2
-echo mzn_na_mv = $&s
-echo mzn_sigma_na = $&sg
-
-* m1: 1 unit(s), sigma(Vt) 1.7253 mV
-let d = @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $d
-let sg = abs(s) * 1.7253 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo m1_na_mv = $&s
-echo m1_sigma_na = $&sg
-
-* m7: 1 unit(s), sigma(Vt) 3.7947 mV
-let d = @m.xdut.xcc.xm7.msky130_fd_pr__nfet_03v3_nvt[delvto]
-set d = "$&d"
-alter @m.xdut.xcc.xm7.msky130_fd_pr__nfet_03v3_nvt[delvto] = $d + 1e-3
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @m.xdut.xcc.xm7.msky130_fd_pr__nfet_03v3_nvt[delvto] = $d
-let sg = abs(s) * 3.7947 * sqrt(1)
-let const.tot = const.tot + sg^2
-echo m7_na_mv = $&s
-echo m7_sigma_na = $&sg
-
-* rl: 12 units, sigma(R) 0.156 % (body and head)
-let r = @r.xdut.xcc.xrl1.rbody[resistance]
-set r = "$&r"
-alter @r.xdut.xcc.xrl1.rbody[resistance] = $r * 1.01
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @r.xdut.xcc.xrl1.rbody[resistance] = $r
-let sg = abs(s) * 0.156 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo rl_na_pct = $&s
-echo rl_sigma_na = $&sg
-
-* rlr: 12 units, sigma(R) 0.156 % (body and head)
-let r = @r.xdut.xcc.xrlr1.rbody[resistance]
-set r = "$&r"
-alter @r.xdut.xcc.xrlr1.rbody[resistance] = $r * 1.01
-op
-let s = (i(vmp) - i(vzp) + i(vp0) - $iz0) * 1e9
-alter @r.xdut.xcc.xrlr1.rbody[resistance] = $r
-let sg = abs(s) * 0.156 * sqrt(12)
-let const.tot = const.tot + sg^2
-echo rlr_na_pct = $&s
-echo rlr_sigma_na = $&sg
-let tot = sqrt(const.tot)
-echo total_sigma_na = $&tot
+let iz1 = i(vmp) - i(vzp) + i(vp0)
+let drift = abs(iz1 * 1e9 - $iz0 * 1e9)
+echo restore_na = $&drift
+if drift > 1e-3
+  echo zbudget: FAIL: zero-input offset moved by $&drift nA after the shifts were undone
+  quit 1
+end
 quit 0
 .endc
 .end
