@@ -73,18 +73,25 @@ CROSSING_CORNERS = ss_hot ff_cold_low ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES = mux ac transfer offset stab startup wake
 
 .PHONY: crossings
+CROSSING_RUNS = $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),$(b)-$(c)))
+
+# Three runs at once, one core each, the logs printed in order at the end. The offset
+# row fixes 85 C, so the offset bench is given -40 C as well to reach the cold crossings.
 crossings: setup seq
 	@mkdir -p build/crossings
-	@failed=0; \
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  log=build/crossings/$$bench-$$corner.log; at=; \
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 3 -I{} sh -c '\
+	  bench=$${1%%-*}; corner=$${1#*-}; at=; \
 	  [ $$bench = mux ] && at="--at off_level=0,1"; \
-	  signoff sim benches/blocks/crossings.toml $$bench --corner $$corner --samples 0 $$at \
-	    --out build/crossings/$$bench-$$corner > $$log 2>&1; rc=$$?; \
-	  echo "---- $$bench at $$corner: exit $$rc"; grep -v '^Not a sign-off' $$log; \
-	  [ $$rc -eq 0 ] || failed=1; \
-	done; done; \
-	exit $$failed
+	  [ $$bench = offset ] && at="--at temp=-40,85"; \
+	  signoff sim benches/blocks/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$at \
+	    --out build/crossings/$$1 > build/crossings/$$1.log 2>&1; rc=$$?; \
+	  echo $$rc > build/crossings/$$1.rc; exit $$rc' sh {}; \
+	status=$$?; \
+	for run in $(CROSSING_RUNS); do \
+	  echo "---- $$run: exit $$(cat build/crossings/$$run.rc)"; \
+	  grep -v '^Not a sign-off' build/crossings/$$run.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
