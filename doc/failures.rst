@@ -106,3 +106,13 @@ Benches and measurement
     planted slip is the shunt switch's polarity, which sends ~5% of the pad current into Y
     (function_tt reads 2.95%); the runner exits 0 with its figures and leaves judging them
     to the rows (``--gate`` for ``make test``).
+22. **Z valid after READY at the slow, hot crossing.** At ss 85 °C, 1.62 V, high R and C,
+    READY rose 3.33 µs after the PD release and Z entered its 0.5 % band only at 3.41 µs
+    (wake, crossing ss_hot, ``make crossings``). Cause: pg carries the gates of 26 units
+    of 38/9.5 µm (MU, MUR, MP0) and of MPC, MBP, MBPR, MPU and MPUR, and only the two MP0
+    diodes set it. Once the wake-up boost ends, pg creeps with a time constant of about
+    0.6 µs there (9 mV short at 3.4 µs), the replica loop that sets QL lags it, and I(Z)
+    creeps with it. Not mended, because ccii is frozen while it is drawn (signoff/pending,
+    ``crossing_ss_hot_wakeup``). Proposed fix: READY four clocks later (N_READY 12 → 16
+    in rtl/seq.sv, READY at about 3.73 µs, t_wake unchanged), or the boost on pg held
+    until EN0 closes.
