@@ -1,0 +1,327 @@
+===========================
+pin_conveyor — mismatch
+===========================
+
+The Z offset under mismatch is set by the two FCS sources and the replica string that
+sets the lower one's gate. MU copies pg into the Z branch and MUR copies it into the
+replica, which drives QL so that ML carries what MUR carries. A threshold error in any
+of the four groups (MU, MUR, ML, MLR) or in the degeneration resistors RL and RLR
+appears in I(Z) directly. The regulated upper cascodes (MB, MNB1/2, MPU and their
+replicas) act through the sources' drain voltages and come next. The Z cascodes, the
+input pair, the class-AB stage and ccii_oc are inside loops that hold their errors away
+from I(Z).
+
+Every figure below is a simulation of the schematic of ccii, mux4_tg, pad_esd and
+zload. The offset and stab runs use the sign-off configuration, in which bias and
+ccii_oc are simulated as extracted from their layouts; the zbudget and bins runs use
+the schematic of every block (``--schematic``).
+
+Offset budget
+-------------
+
+benches/blocks/zbudget.sp raises the threshold of one unit of each group by 1 mV
+(``delvto``) at zero input and reads the change of I(Z) + I(PAD). The group's sigma is
+that change times the unit's sigma(Vt) times the square root of its unit count, and the
+groups add as a root-sum-square. The unit sigma is the kit's coefficient over
+sqrt(W·L).
+
+Signoff simulates the kit's continuous models, and the coefficients are taken from them
+(libs.tech/combined/continuous/models_global.spice): ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``
+3.356, ``..._nfet_01v8_lvt`` 5.456, ``..._pfet_01v8`` 5.856, ``..._pfet_01v8_lvt`` 10.89
+and, for nfet_03v3_nvt, ``..._nfet_01v8_nat`` 6.0 mV·µm. models_fet.spice multiplies the
+term by a geometry factor for nfet_01v8 (0.97 to 1.24 for the sizes here) and by
+1.37 · (0.974 + 0.26/W) for nfet_03v3_nvt. The resistors' coefficients are in
+models_resistors.spice: ``sw_mm_sky130_fd_pr__res_high_po`` 0.0206/sqrt(W·L) of the body
+and ``sw_mm_sky130_fd_pr__res_generic_po_head`` 0.063/sqrt(W) of the head.
+
+The binned models under libs.tech/ngspice carry other values for some bins.
+sky130_fd_pr__nfet_01v8__mismatch.corner.spice gives ``vth0_slope`` 3.356 and
+``vth0_slope1`` 7.356 mV·µm, and sky130_fd_pr__nfet_01v8__tt.pm3.spice uses the second
+in the bins of L = 4 to 8 µm with W of 7 µm and over, which holds ML and MLR (28/7).
+sky130_fd_pr__pfet_01v8_lvt__mismatch.corner.spice gives 13.89 mV·µm for the bins used
+here, against 10.89 in the continuous models. Signoff does not load these files, and the
+bin study below shows that the simulated spread follows the continuous models.
+
+Run: ``signoff sim benches/blocks/blocks.toml zbudget --corner tt --schematic -j 1 --out
+build/zb``, schematic, tt, no samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - units
+     - unit sigma(Vt)
+     - nA per mV
+     - sigma (nA)
+     - share of variance
+   * - MU
+     - 12 × pfet_01v8 38/9.5
+     - 0.308 mV
+     - −47.7
+     - 50.9
+     - 34.0 %
+   * - MUR
+     - 12 × pfet_01v8 38/9.5
+     - 0.308 mV
+     - +47.6
+     - 50.8
+     - 33.8 %
+   * - ML
+     - 12 × nfet_01v8 28/7
+     - 0.234 mV
+     - −31.1
+     - 25.2
+     - 8.3 %
+   * - MLR
+     - 12 × nfet_01v8 28/7
+     - 0.234 mV
+     - +31.1
+     - 25.2
+     - 8.3 %
+   * - RL, body
+     - 12 × res_high_po 2/96
+     - 0.149 %
+     - −28.9 per %
+     - 14.9
+     - 2.9 %
+   * - RLR, body
+     - 12 × res_high_po 2/96
+     - 0.149 %
+     - +28.9 per %
+     - 14.9
+     - 2.9 %
+   * - RL, RLR, heads
+     - 12 + 12 heads
+     - 4.45 %
+     - ∓0.30 per %
+     - 4.7, 4.6
+     - 0.6 %
+   * - MB, MBR
+     - 1 + 1 × pfet_01v8_lvt 4/4
+     - 2.72 mV
+     - −4.28, +4.24
+     - 11.7, 11.5
+     - 3.5 %
+   * - MNB1, MNB2, MNBR1, MNBR2
+     - 4 × nfet_01v8 2/8
+     - 0.915 mV
+     - −9.7, +9.9, +9.7, −9.8
+     - 8.9, 9.1, 8.8, 9.0
+     - 4.2 %
+   * - MPU, MPUR
+     - 1 + 1 × pfet_01v8 2/16
+     - 1.04 mV
+     - +4.72, −4.69
+     - 4.9, 4.9
+     - 0.6 %
+   * - M7, M9 (diamond)
+     - nfet_03v3_nvt 5/0.5, pfet_01v8_lvt 10/0.5
+     - 5.33, 4.87 mV
+     - +0.78, −0.80
+     - 4.2, 3.9
+     - 0.4 %
+   * - MZN, MZNR
+     - 16 and 32 × nfet_01v8_lvt 2/0.5
+     - 5.46 mV
+     - −0.156, +0.078
+     - 3.4, 2.4
+     - 0.2 %
+   * - M6, M8 (followers)
+     - nfet_03v3_nvt 30/0.5, pfet_01v8_lvt 60/0.5
+     - 2.09, 1.99 mV
+     - −0.95, +0.84
+     - 2.0, 1.7
+     - 0.09 %
+   * - MSK, MBN, MN0, MNP
+     - nfet_01v8 1/4, 2/4, 8/4, 8/4
+     - 2.07 to 0.60 mV
+     - +0.51 to −0.89
+     - 1.1 to 0.5
+     - 0.03 %
+   * - the rest
+     - MP0, MZP, MZPR, MBB, MPC, MCNB1, M1 to M4, MT, M7R, M9R, MBP, MBPR, MBNR, MSKR;
+       ccii_oc's MA, MB, MPA, MPB
+     -
+     - each under 0.5
+     - each under 0.4
+     - under 0.01 %
+   * - total
+     -
+     -
+     -
+     - **87.3** (3 sigma 262)
+     -
+
+The same deck gives 88.7 nA at ss and 101.5 nA at ff (``--corner ss`` and ``--corner
+ff``, ``--out build/zb_ss`` and ``build/zb_ff``, schematic). At ss the regulated
+cascodes' share grows (MB and MBR 10 % each, MNB1/2 and MNBR1/2 3 % each) and MU and MUR
+fall to 25 % each.
+
+The two FCS sources and their replicas are two thirds of the variance. The replica
+makes the sources' errors add (MU against MUR, ML against MLR) rather than cancel, so a
+smaller share needs a larger gate area in all four groups.
+
+Measured Z offset
+-----------------
+
+Run: ``signoff sim signoff/pin_conveyor.toml offset --corner C --samples 30 -j 2 --out
+build/off_C`` for C = tt, ss, ff, 30 samples each, fixed seeds. The row
+``z_offset_mismatch`` holds mean − 3 sigma and mean + 3 sigma within ±400 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean (nA)
+     - sigma (nA)
+     - mean − 3 sigma (nA)
+     - mean + 3 sigma (nA)
+     - row (±400 nA)
+   * - tt
+     - 24.9
+     - 89.6
+     - −243.8
+     - 293.7
+     - met
+   * - ss
+     - 13.8
+     - 132.4
+     - −383.5
+     - 411.0
+     - **missed**
+   * - ff
+     - 43.0
+     - 105.4
+     - −273.1
+     - 359.1
+     - met
+
+The sign-off run holds the row at tt, where it is met. The specification binds it at the
+worst corner, which is ss: that miss stands in signoff/pending. At tt the measured sigma
+agrees with the budget (89.6 against 87.3 nA). At ss one sample (the 15th) reads
+547 nA, over six budget sigmas: without it the sigma is 87.5 nA, again the budget's
+88.7 nA. In that sample ngspice needed source stepping at the operating point (dynamic
+gmin stepping failed), and the zero-input point carried 170 nA of pad current where the
+others carry under 60 nA, so the channel was not linear about zero there. Its cause is
+not found yet. The same sample at tt and ff reads −39 and −26 nA.
+
+Bin study
+---------
+
+benches/blocks/bins.sp feeds pairs of separate diode-connected units with 5 µA each and
+reads the difference of their gate voltages. The expected sigma of the difference is
+sqrt(2) times the unit's sigma(Vt).
+
+Run: ``signoff sim benches/blocks/blocks.toml bins --corner tt --schematic --samples 30
+-j 1 --out build/bins``, schematic, tt, 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - W/L (µm)
+     - measured sigma (mV)
+     - continuous models (mV)
+     - binned library (mV)
+   * - nfet_01v8
+     - 8/3.99
+     - 1.10
+     - 0.84
+     - 0.84
+   * - nfet_01v8
+     - 8/4
+     - 0.94
+     - 0.84
+     - 1.84
+   * - nfet_01v8
+     - 8/8
+     - 0.56
+     - 0.59
+     - 0.59
+   * - nfet_01v8, the ML unit
+     - 28/7
+     - 0.34
+     - 0.33
+     - 0.74
+   * - pfet_01v8, the MU unit
+     - 38/9.5
+     - 0.42
+     - 0.44
+     - 0.44
+
+The sigma does not step at the 4 µm bin edge, and the ML unit spreads as 3.356 mV·µm
+predicts. With 30 samples a measured sigma lies within about −20 % and +34 % of the true
+one at 95 % confidence, so the 1.84 and 0.74 mV of the binned library's larger
+coefficient are ruled out. The larger coefficient is a property of the binned library
+only and does not apply to the simulated macro, and the budget's ML and MLR rows use
+3.356. Had it applied, ML and MLR would each contribute 56.6 nA and the total would be
+113 nA.
+
+Loop margins under mismatch
+---------------------------
+
+The stab rows sweep the pad capacitance but carry no samples, so a run with
+``--samples 30`` alone draws its samples at the deck's 2 pF
+(``signoff sim signoff/pin_conveyor.toml stab --corner tt --samples 30 -j 2 --out
+build/stab_tt`` and ``... --corner ss --at temp=85 ... --out build/stab_ss_hot``). The
+sweep over cpad was run with ``--at cpad=0,2e-12,1e-11`` added (``--out
+build/stab_tt_cpad``, ``-j 2``, and ``build/stab_ss_hot_cpad``, ``-j 3``), 30 samples at
+each capacitance. The 2 pF samples of both forms agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cpad
+     - x_pm_deg, nominal
+     - x_pm_deg, worst sample
+     - oc_pm_deg, nominal
+     - oc_pm_deg, worst sample
+   * - tt
+     - 0
+     - 66.0
+     - 65.3
+     - 68.9
+     - 68.2
+   * - tt
+     - 2 pF
+     - 57.7
+     - 56.2
+     - 69.6
+     - 69.0
+   * - tt
+     - 10 pF
+     - 53.9
+     - **52.5**
+     - 69.6
+     - 69.0
+   * - ss, 85 °C
+     - 0
+     - 67.8
+     - 67.1
+     - 70.8
+     - 70.1
+   * - ss, 85 °C
+     - 2 pF
+     - 59.9
+     - 58.6
+     - 71.5
+     - 70.9
+   * - ss, 85 °C
+     - 10 pF
+     - 57.1
+     - 55.9
+     - 71.5
+     - 70.9
+
+Both loops keep at least 45° in every sample (rows ``x_loop_pm`` and ``oc_loop_pm``). The
+least margin is 52.5° for the X loop (tt, 10 pF) and 68.2° for the offset loop (tt,
+0 pF). The sample spread is small, with a sigma of 0.8° or less.
+
+Headroom under mismatch
+-----------------------
+
+``signoff sim signoff/pin_conveyor.toml headroom --corner ss --samples 30 --at temp=-40 -j 1
+--out build/head_ss`` gives a least Vds − Vdsat of 52.4 mV nominal and 31.1 mV in the
+worst sample (the MU units, at +20 µA). The headroom row (50 mV) carries no samples, so this
+gates nothing.
