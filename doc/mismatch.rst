@@ -200,10 +200,10 @@ The sign-off run holds the row at tt, where it is met. The specification binds i
 worst corner, which is ss: that miss stands in signoff/pending. At tt the measured sigma
 agrees with the budget (89.6 against 87.3 nA). At ss one sample (the 15th) reads
 547 nA, over six budget sigmas: without it the sigma is 87.5 nA, again the budget's
-88.7 nA. In that sample ngspice needed source stepping at the operating point (dynamic
-gmin stepping failed), and the zero-input point carried 170 nA of pad current where the
-others carry under 60 nA, so the channel was not linear about zero there. Its cause is
-not found yet. The same sample at tt and ff reads −39 and −26 nA.
+88.7 nA. Its zero-input point carried 170 nA of pad current where the others carry
+65 nA or less, so the channel was not linear about zero there, and its operating point
+needed source stepping (as did one other sample, which reads normally). Its cause is not
+found yet. The same sample reads −39 nA at tt and −26 nA at ff.
 
 Bin study
 ---------
