@@ -96,4 +96,4 @@ failed is on the pending list, signoff/pending, which `make check` prints.
 | tb/ | the sequencer's self-checking Icarus bench and its runner |
 | tests/ | the measurement scripts' tests (cases/: the records they read), faults/: planted bugs |
 | signoff/ | pin_conveyor.toml, the locked limits' copy, pending |
-| doc/ | design_review.rst (the review table), failures.rst (design failures met) |
+| doc/ | design_review.rst (the review table), failures.rst (design failures met), crossings.rst (the crossing runs), mismatch.rst (the Z offset budget and the mismatch runs) |
