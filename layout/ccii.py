@@ -10,6 +10,7 @@ d = Drawing("ccii")
 LEFT, RIGHT = 0.0, 155.5
 RING_X = LEFT - 0.145
 channels = []
+DIAMONDS = ("GP", "GN", "D7", "D7R", "GNR", "GPR")
 
 
 def unique(nets):
@@ -24,10 +25,23 @@ def end_nets(specs, first=()):
     return unique(list(first) + [n for w, l, nets, diode in specs for n in (nets[0], nets[2])])
 
 
+def spaced(nets):
+    """Two free tracks each side of the diamonds' nets, which couple into the X loop."""
+    out = []
+    for net in nets:
+        if net in DIAMONDS or (out and out[-1] in DIAMONDS):
+            while len(out) >= 2 and not (out[-1].startswith("free") and out[-2].startswith("free")):
+                out.append(f"free{len(channels)}_{len(out)}")
+        out.append(net)
+    if out and out[-1] in DIAMONDS:
+        out += [f"free{len(channels)}_{len(out)}", f"free{len(channels)}_{len(out) + 1}"]
+    return out
+
+
 def channel(y, nets):
-    made = Channel(d, y, nets)
+    made = Channel(d, y, spaced(nets))
     channels.append(made)
-    return made, y + 0.5 * len(nets) + 0.3
+    return made, y + 0.5 * len(made.y) + 0.3
 
 
 def connect(devices, gates, ends):
@@ -86,9 +100,9 @@ for strip in (strips[0], strips[-1]):
 resistor_layers(d, strips)
 
 chains = [
+    ("rd", ("D7", "GN"), [81.665, 81.67, 81.665]),
     ("rcp", ("VDD", "SCP"), [61.5] * 2),
     ("rcn", ("SCN", "VSS"), [56.0] * 2),
-    ("rd", ("D7", "GN"), [81.665, 81.67, 81.665]),
     ("rdr", ("D7R", "GNR"), [81.665, 81.67, 81.665]),
     ("rb", ("VB", "Y"), [85.0] * 12),
 ]
@@ -188,8 +202,9 @@ implants(d, "nfet_01v8_lvt", lvt)
 connect(lvt, gates_in, ends_in)
 supply(ends_in, "VSS")
 
-# mirrors of IBCC, the NB strings, the boost and the enable devices; then the natives in
-# their thick ring, M9 and M9R in wells on their sources
+# the enable devices, the boost and the NB strings, then the mirrors of IBCC with MSK and MBN
+# last, so that GN and GP stay short; then the natives in their thick ring, M9 and M9R in
+# wells on their sources
 mirror_dummy = (2, 4, ("VSS", "VSS", "VSS"), True)
 mirrors = [
     mirror_dummy,
@@ -212,7 +227,7 @@ mirrors = [
     (0.5, 0.15, ("enab", "ENA", "VSS"), False),   # MEN
     (1, 0.15, ("IBCC", "enab", "VSS"), False),   # MOFN
     (1, 0.15, ("QL", "enab", "VSS"), False),   # MOFQ
-]
+][::-1]
 natives = [
     (5, 0.5, ("D7", "GN", "VB"), False),   # M7
     (5, 0.5, ("D7R", "GNR", "VA"), False),   # M7R
@@ -224,9 +239,9 @@ specs = mirrors + natives + [diamond, replica]
 gates_t, y = channel(y + 0.8, gate_nets(specs))
 edge = y + 2.0
 gaps = [0.8] * len(mirrors)
-gaps[4] = gaps[13] = 1.2
+gaps[5] = gaps[14] = 1.2
 standard = row(d, "nfet_01v8", LEFT + 1.0, edge, mirrors, "bottom", gaps)
-holes = columns("VSS", "p", standard, [4, 13], edge - 0.91, edge + 16)
+holes = columns("VSS", "p", standard, [5, 14], edge - 0.91, edge + 16)
 implants(d, "nfet_01v8", standard, holes)
 
 x = standard[-1].diff_box.right + 3.0
@@ -250,8 +265,8 @@ supply(ends_t, "VSS")
 ring(d, "VSS", LEFT, yn, RIGHT, y + 0.3, "p")
 top_n = y + 0.3
 
-# pmos: the upper cascodes, M3/M4 and the VBB string; the pg mirrors and the enable
-# pull-ups; then MU and MUR in two rows
+# pmos: the upper cascodes, M3/M4 and the VBB string; the enable pull-ups and the pg
+# mirrors, MBP last below M7; then MU and MUR in two rows
 yp = top_n + 0.29 + 1.6 + 0.29
 lvt_dummy = (10, 0.5, ("VDD", "VDD", "VDD"), True)
 mzp = [(10, 0.5, ("Z", "VCP", "P"), False)] * 16
@@ -290,13 +305,15 @@ mirrors = [
     (1, 0.15, ("pg", "ENA", "VDD"), False),   # MOFP
     (1, 0.15, ("VCP", "ENA", "VDD"), False),   # MOFC
     (1, 0.15, ("VCPR", "ENA", "VDD"), False),   # MOFCR
-]
+][::-1]
 gates_ps, y = channel(y + 0.8, gate_nets(mirrors))
 edge = y + 0.7
-gaps = [1.2, 0.6] * 4 + [0.6] * (len(mirrors) - 8)
+gaps = [0.6] * len(mirrors)
+for k in (5, 7, 9, 11):
+    gaps[k] = 1.2
 standard = row(d, "pfet_01v8", LEFT + 1.0, edge, mirrors, "bottom", gaps)
 band("VDD", "n", edge - 1.2)
-holes = columns("VDD", "n", standard, [0, 2, 4, 6], edge - 0.91, edge + 38)
+holes = columns("VDD", "n", standard, [5, 7, 9, 11], edge - 0.91, edge + 38)
 implants(d, "pfet_01v8", standard, holes)
 ends_ps, y = channel(edge + 38 + 0.8, end_nets(mirrors, ["VDD"]))
 connect(standard, gates_ps, ends_ps)
@@ -325,18 +342,24 @@ supply(ends_a, "VDD")
 supply(ends_b, "VDD")
 ring(d, "VDD", LEFT, yp, RIGHT, y + 0.3, "n")
 
-# capacitors beside the resistors, CK beside the natives; each plate on a met4 bar to its trunk
+# capacitors: CB, CCP and CK beside the resistors, C1 and C2 right of M8, CRD and CRDR right
+# of M9R; each plate on a met4 bar to its trunk
 caps = []
 y = 2.0
-for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (15, "GN", "VB"), (15, "GP", "VB")):
+for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (8, "ENA", "bst")):
     caps.append((RIGHT - 3.0 - size, y, size, top, bottom))
     y += size + 2.0
-caps.append((RIGHT - 11.0, gates_t.y["IBCC"] + 24.0, 8, "ENA", "bst"))
+caps.append((RIGHT - 29.5, max(ends_a.y.values()) + 0.8, 28, "GN", "VB"))   # C1
+caps.append((RIGHT - 29.5, min(ends_b.y.values()) - 28.8, 28, "GP", "VB"))   # C2
+low, high = max(gates_t.y.values()) + 0.8, min(ends_t.y.values()) - 0.8
+caps.append((RIGHT - 28.5, low, 15, "D7", "GN"))   # CRD
+caps.append((RIGHT - 28.5, high - 15, 15, "D7R", "GNR"))   # CRDR
 plates = []
 for x, y, size, top, bottom in caps:
     plates += [(top, y + size * 0.7), (bottom, y + size * 0.3)]
 
-# nets between channels on met3; trunks whose spans are apart share a column
+# nets between channels on met3; trunks whose spans are apart share a column, and the
+# diamonds' own trunks stand apart beyond them, the replica's furthest
 spans = {}
 for made in channels:
     for net, y in made.y.items():
@@ -346,7 +369,7 @@ for net, y in plates:
 trunks = {}
 columns_top = []
 for net in sorted(spans, key=lambda net: min(spans[net])):
-    if len(spans[net]) == 1:
+    if len(spans[net]) == 1 or net in DIAMONDS:
         continue
     low, high = min(spans[net]), max(spans[net])
     free = next((k for k, top in enumerate(columns_top) if top + 1.0 < low), len(columns_top))
@@ -354,8 +377,14 @@ for net in sorted(spans, key=lambda net: min(spans[net])):
         columns_top.append(high)
     columns_top[free] = high
     trunks[net] = RIGHT + 1.5 + 0.7 * free
-    tie(d, channels, net, trunks[net])
-    d.rect("m3", trunks[net] - 0.2, low - 0.2, trunks[net] + 0.2, high + 0.2, net)
+x = RIGHT + 1.5 + 0.7 * len(columns_top)
+for net, step in (("GP", 2.0), ("GN", 4.0), ("D7", 4.0), ("D7R", 6.0), ("GNR", 4.0)):
+    x += step
+    trunks[net] = x
+for net, x in trunks.items():
+    low, high = min(spans[net]), max(spans[net])
+    tie(d, channels, net, x)
+    d.rect("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2, net)
 for made in channels:
     made.draw()
 
