@@ -178,6 +178,7 @@ ends_a.take(m8.gate)
 ends_b.take(m8.source, m8.drain, ring_terminal(d, "XF", box))
 supply(ends_a, "VSS")
 supply(ends_b, "VSS")
+field = max(ends_a.y.values()) + 0.8, min(ends_b.y.values()) - 28.8   # C1, C2 right of M8
 
 # lower cascodes with the VCN diode, then the input pair in common centroid
 lvt_dummy = (2, 0.5, ("VSS", "VSS", "VSS"), True)
@@ -349,8 +350,8 @@ y = 2.0
 for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (8, "ENA", "bst")):
     caps.append((RIGHT - 3.0 - size, y, size, top, bottom))
     y += size + 2.0
-caps.append((RIGHT - 29.5, max(ends_a.y.values()) + 0.8, 28, "GN", "VB"))   # C1
-caps.append((RIGHT - 29.5, min(ends_b.y.values()) - 28.8, 28, "GP", "VB"))   # C2
+caps.append((RIGHT - 29.5, field[0], 28, "GN", "VB"))   # C1
+caps.append((RIGHT - 29.5, field[1], 28, "GP", "VB"))   # C2
 low, high = max(gates_t.y.values()) + 0.8, min(ends_t.y.values()) - 0.8
 caps.append((RIGHT - 28.5, low, 15, "D7", "GN"))   # CRD
 caps.append((RIGHT - 28.5, high - 15, 15, "D7R", "GNR"))   # CRDR
