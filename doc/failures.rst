@@ -127,3 +127,16 @@ Layout
     Fix: the schematic is written as the drawn units (XMA1, XMA2, XMB1, XMB2 at w = 2 with
     their own junction areas), as bias's M2 and outputs are. The schematic run now reads
     34.84 dB as well.
+24. **Diamond nets' wiring in the X loop.** With ccii extracted, the X loop's phase margin
+    at 10 pF on the pad fell from 54° to 40° at tt, ss and ff. The wiring on GN and GP
+    (131 and 114 fF) divided C1 and C2, the 119 fF on D7 made a pole with RD, and the
+    main and replica diamonds' trunks and tracks lay side by side (D7R to GN 21 fF, D7 to
+    GN 19 fF, GN to GP 17 fF, D7 to pg and to SCN 16 fF) (``signoff extract
+    signoff/ccii.toml ccii``, extracted layout of 26abbc0). Fix: C1 and C2 at 28 × 28 µm
+    and CRD, CRDR across RD and RDR in the schematic; in the layout, C1 and C2 right of
+    M8, CRD and CRDR right of M9R, MSK, MBN and MBP at the ends of their rows next to the
+    natives, the diamonds' trunks on columns of their own 4 to 6 µm apart, and two free
+    tracks each side of a diamond net in every channel. The couplings of GN, GP and D7 to
+    nets outside their own capacitors fell to 6.7 fF or less, and the X loop's margin at
+    10 pF to 52.3°, 51.1° and 53.4° at tt, ss and ff (``signoff sim
+    signoff/pin_conveyor.toml stab --corner tt``, ss and ff, ccii extracted).
