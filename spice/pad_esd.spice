@@ -4,7 +4,7 @@
 * resistance (600e-12/area Ohm) ngspice resolves a diode's current at 0.9 V only to
 * ~15 uA steps.
 .subckt pad_esd PAD INNER VDD VSS
-.param l_esd = 72.6
+.param l_esd = 60.5
 .param w_esd = 2.0
 
 * primary diodes, 25x2 um
@@ -12,7 +12,7 @@ XDP PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=54 rs_int=0
 XDN VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=54 rs_int=0
 
 * series resistor
-* R = 48.2 Ohm/sq * l/(w - 0.056), 1.8 kOhm at tt. With the mux's on-resistance it is
+* R = 48.2 Ohm/sq * l/(w - 0.056), 1.5 kOhm at tt. With the mux's on-resistance it is
 * the only damping of the conveyor's inductive X port against the pad capacitance, so
 * l_esd is the value that moves that window.
 XRS PAD INNER sky130_fd_pr__res_generic_po w={w_esd} l={l_esd}
