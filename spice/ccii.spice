@@ -173,10 +173,10 @@ XRL11 SL11 VSS VSS sky130_fd_pr__res_high_po w=2 l=96
 XRL12 SL12 VSS VSS sky130_fd_pr__res_high_po w=2 l=96
 
 * input stage
-XM1A VA Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-XM1B VA Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-XM2A VB XS tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-XM2B VB XS tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+XM1A VA Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
+XM1B VA Y tail VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
+XM2A VB XS tail VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
+XM2B VB XS tail VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
 XM3 VA VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM4 VB VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
