@@ -347,7 +347,7 @@ ring(d, "VDD", LEFT, yp, RIGHT, y + 0.3, "n")
 # of M9R; each plate on a met4 bar to its trunk
 caps = []
 y = 2.0
-for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (8, "ENA", "bst")):
+for size, top, bottom in ((32, "VB", "VSS"), (27, "VCP", "VSS"), (16, "ENA", "bst")):
     caps.append((RIGHT - 3.0 - size, y, size, top, bottom))
     y += size + 2.0
 caps.append((RIGHT - 29.5, field[0], 28, "GN", "VB"))   # C1

@@ -21,7 +21,8 @@ XMP0B pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=38 l=9.5 ad=11.02 as=11.02 pd=76.5
 XMBP D7 pg VDD VDD sky130_fd_pr__pfet_01v8 w=28.5 l=9.5 ad=8.265 as=8.265 pd=57.58 ps=57.58 nf=1
 
 * wake-up boost: ENA's edge sets bst, MBS pulls pg down until QL rises
-XCK ENA bst sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+* CK large against the wiring on bst, which would otherwise hold it under MBS threshold
+XCK ENA bst sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
 XMBD bst enab VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMBQ bst QL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMBS pg bst bsw VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
