@@ -14,8 +14,8 @@ main -- pin_conveyor, the whole macro with its sequencer as kit cells: power-up,
 * Timeline (us):
 *   0-10      VDD ramps 0 -> {vdd}; PD tracks VDD (held high until VDD is full), CLK
 *             runs with its high level tracking VDD, SEL = 0
-*   11        PD falls; READY rises about 4.15 us later (2 + 20 + 20 clocks)
-*   15.5-17   I(PAD0) = +40 uA (overload, after READY); 17-19: -40 uA
+*   11        PD falls; READY rises about 4.75 us later (2 + 26 + 20 clocks)
+*   16-17     I(PAD0) = +40 uA (overload, after READY); 17-19: -40 uA
 *   19-21     PAD0 pulled to VDD through 1 kOhm; 21-23: to VSS through 1 kOhm
 *   23-33     I(PAD0) = -20, -10, 0, +10, +20 uA, 2 us each
 *   33        SEL0 rises (pad 1 at -15 uA): READY falls at once, rises ~2.45 us later
@@ -31,7 +31,7 @@ main -- pin_conveyor, the whole macro with its sequencer as kit cells: power-up,
 
 * Calibration: I(PAD) = (Vs - V0)/Rtot, Rtot = 10 kOhm + pad cell + mux + Rx, V0 = V(X)
 * at zero current. A first, short transient runs the same timeline counted from PD's fall
-* (tp) with a 1 us ramp and PD falling at 1.5 us (tr, tp), the levels of tp+4.5..tp+8 us at
+* (tp) with a 1 us ramp and PD falling at 1.5 us (tr, tp), the levels of tp+5..tp+8 us at
 * +-20 uA (ia, ib), the rail pulls moved out of the run (tsw) and the SEL change at
 * tp+8 us (tsel), to 12.9 us. Rtot and V0 come from the two pad-0 levels, pad 1's Rtot
 * from its one level with pad 0's V0 (both pads reach the same X node). alterparam +
@@ -50,7 +50,7 @@ main -- pin_conveyor, the whole macro with its sequencer as kit cells: power-up,
 .param rtot = 11.3k      ; source to X, Ohm: 10 kOhm + pad cell ~1 kOhm + mux ~0.3 kOhm
 .param v0 = 0.9          ; source voltage at zero pad current (V(X) ~ V(Y))
 .param rtot1 = 11.3k     ; the same for pad 1
-.param ia = 20u          ; pad-0 current tp+4.5..tp+6 us: +20 uA to calibrate, +40 uA overload
+.param ia = 20u          ; pad-0 current tp+5..tp+6 us: +20 uA to calibrate, +40 uA overload
 .param ib = -20u         ; pad-0 current tp+6..tp+8 us: -20 uA to calibrate, -40 uA overload
 .param tr = 1u           ; end of the VDD ramp: 1 us while calibrating, 10 us
 .param tp = 1.5u         ; PD falls: 1.5 us while calibrating, 11 us
@@ -82,8 +82,8 @@ rsel1 sel1s SEL1 100
 cready READY 0 10f
 
 * ---- pad 0: the overloads and the steps ----
-* times from PD's fall tp (11 us in the full run: 15.5, 17, 19, 23, 25, 27, 29, 31 us)
-vs0 s0 0 PWL(0 {v0} {tp+4.5u} {v0} {tp+4.502u} {v0+ia*rtot} {tp+6u} {v0+ia*rtot}
+* times from PD's fall tp (11 us in the full run: 16, 17, 19, 23, 25, 27, 29, 31 us)
+vs0 s0 0 PWL(0 {v0} {tp+5u} {v0} {tp+5.002u} {v0+ia*rtot} {tp+6u} {v0+ia*rtot}
 + {tp+6.002u} {v0+ib*rtot} {tp+8u} {v0+ib*rtot} {tp+8.002u} {v0} {tp+12u} {v0}
 + {tp+12.002u} {v0-20u*rtot} {tp+14u} {v0-20u*rtot} {tp+14.002u} {v0-10u*rtot}
 + {tp+16u} {v0-10u*rtot} {tp+16.002u} {v0} {tp+18u} {v0} {tp+18.002u} {v0+10u*rtot}
@@ -177,7 +177,7 @@ if m_tready0 = -1 | m_tsel = -1 | m_tready1 = -1
   echo main: FAIL: READY did not rise after PD's fall, or not again after the SEL change
   quit 1
 end
-if m_tready0 > 15.5u
+if m_tready0 > 16u
   echo main: FAIL: READY rose after the overload had begun (sequencer miscounted)
   quit 1
 end

@@ -5,14 +5,14 @@ supply -- supply current of pin_conveyor, power-down and ready, the whole macro 
 *                     20 whole clock cycles)
 *   supply.idd_on_ua  (row active_current, tt)   mean VDD current over the 1 us (10 whole
 *                     clock cycles) that starts 0.2 us after READY rises; PD falls at 3 us
-*                     and READY is due ~4.2 us later (rtl/seq.sv: N_BIAS = 20, N_READY = 20
-*                     clocks of 100 ns); the active window must end by 8.4 us (READY up to 4.2 us after PD)
+*                     and READY is due ~4.8 us later (rtl/seq.sv: N_BIAS = 26, N_READY = 20
+*                     clocks of 100 ns); the active window must end by 9.2 us (READY up to 5 us after PD)
 *   supply.t_ready_us READY's rise, from the PD release (a check on the sequence)
 * The run fails if a measurement fails, READY does not rise in time for a whole window
 * in the record, or READY is not high over the window, and it fails unless the channel
 * conveys (a macro with a dead bias draws little current and would pass the active row):
-* at 8.4 us, after the active window, pad 0's source steps to about +20 uA (1.13 V, no
-* calibration), and over 9.8-10.3 us I(PAD) must exceed 10 uA and I(Z) lie within 10% of
+* at 9.2 us, after the active window, pad 0's source steps to about +20 uA (1.13 V, no
+* calibration), and over 10.6-11.1 us I(PAD) must exceed 10 uA and I(Z) lie within 10% of
 * -I(PAD).
 * The total only: the sequencer's and the analog blocks' shares are not separable
 * without pins of their own.
@@ -43,8 +43,8 @@ rm msrc mid1 100
 vmp mid1 VMID 0
 vzp Z zc 0
 czadc zc 0 1p
-* pad 0, the selected one, at zero input until the conveyance check at 8.4 us
-vs0 s0 0 PWL(0 0.9 8.4u 0.9 8.402u 1.13)
+* pad 0, the selected one, at zero input until the conveyance check at 9.2 us
+vs0 s0 0 PWL(0 0.9 9.2u 0.9 9.202u 1.13)
 vp0 s0 s0b 0
 rs0 s0b PAD0 10k
 cp0 PAD0 0 2p
@@ -77,7 +77,7 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z CLK PD SEL0 SEL1 READY VDD VSS pin_conveyor
 
 .control
 set num_threads=1
-tran 1n 10.3u 0 1n
+tran 1n 11.1u 0 1n
 * sentinels: a failed meas leaves these, and the checks below fail the run
 let m_pd = 1
 let m_tr = -1
@@ -89,7 +89,7 @@ if (m_pd = 1) or (m_tr = -1)
 end
 let t_on1 = m_tr + 0.2u
 let t_on2 = t_on1 + 1u
-if t_on2 > 8.4u
+if t_on2 > 9.2u
   echo supply: FAIL: READY rises too late for a whole active window in the record
   quit 1
 end
@@ -110,9 +110,9 @@ end
 * the channel conveys: +20 uA (nominal) at the pad, I(Z) within 10% of -I(PAD)
 let m_ip = 0
 let m_iz = 0
-meas tran m_ip avg i(vp0) from=9.8u to=10.3u
+meas tran m_ip avg i(vp0) from=10.6u to=11.1u
 let izz = i(vmp) - i(vzp)
-meas tran m_iz avg izz from=9.8u to=10.3u
+meas tran m_iz avg izz from=10.6u to=11.1u
 if m_ip < 10e-6
   echo supply: FAIL: the channel does not convey: I(PAD) $&m_ip A at the +20 uA check
   quit 1

@@ -15,7 +15,7 @@ wake -- wake-up of pin_conveyor: PD release to a valid Z, the whole macro with i
 * falls at tpd = 1 us. The pad source is held at the level that gives I(PAD) = +20 uA
 * once the channel conveys; while the mux is open (power-down and the sequencer's bias
 * count) the pad just charges its 2 pF to that level, and dumps it into X when EN0
-* closes (rtl/seq.sv: ENA at the second clock edge after PD falls, EN0 N_BIAS = 20 clocks
+* closes (rtl/seq.sv: ENA at the second clock edge after PD falls, EN0 N_BIAS = 26 clocks
 * later, READY N_READY = 20 clocks after that).
 *
 * Setting the current: I(PAD) = (Vs - V(X)) / Rpath, with Rpath = 10 kOhm + pad cell +
@@ -86,26 +86,26 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z CLK PD SEL0 SEL1 READY VDD VSS pin_conveyor
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* ---- calibration: PD released at 0.1 us, READY by ~4.2 us, levels over 4.4-4.9 us ----
+* ---- calibration: PD released at 0.1 us, READY by ~4.9 us, levels over 5.2-5.7 us ----
 alterparam tpd = 0.1u
 reset
-tran 1n 4.9u 0 1n
+tran 1n 5.7u 0 1n
 let c_ip = 0
 let c_vx = -1
 let c_vs = -1
 let c_rdy = -10
 let c_vdd = -1
-meas tran c_ip avg i(vp0) from=4.4u to=4.9u
-meas tran c_vx avg v(xdut.x) from=4.4u to=4.9u
-meas tran c_vs avg v(s0) from=4.4u to=4.9u
-meas tran c_rdy min v(ready) from=4.4u to=4.9u
-meas tran c_vdd avg v(vdd) from=4.4u to=4.9u
+meas tran c_ip avg i(vp0) from=5.2u to=5.7u
+meas tran c_vx avg v(xdut.x) from=5.2u to=5.7u
+meas tran c_vs avg v(s0) from=5.2u to=5.7u
+meas tran c_rdy min v(ready) from=5.2u to=5.7u
+meas tran c_vdd avg v(vdd) from=5.2u to=5.7u
 if (c_ip < 5e-6) or (c_vx < 0) or (c_vs < 0) or (c_rdy = -10) or (c_vdd < 0)
   echo wake: FAIL: calibration: a measurement failed or I(PAD) is not flowing
   quit 1
 end
 if c_rdy < 0.5*c_vdd
-  echo wake: FAIL: calibration: READY is not high over 4.4-4.9 us
+  echo wake: FAIL: calibration: READY is not high over 5.2-5.7 us
   quit 1
 end
 let c_rpath = (c_vs - c_vx) / c_ip

@@ -39,7 +39,7 @@
 // (to BREAK) takes both low, so READY cannot pulse on a state change.
 
 module seq #(
-    parameter int N_BIAS  = 20,  // ENA to EN closing, cycles (>= 2): bias start and conveyor settle
+    parameter int N_BIAS  = 26,  // ENA to EN closing, cycles (>= 2): bias start and conveyor settle
     parameter int N_READY = 20   // EN closing to READY, cycles (>= 1): connect and Z settle
 ) (
     input  logic CLK,
