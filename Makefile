@@ -1,8 +1,8 @@
 # pin_conveyor: build and tests.
 #   make          builds the sequencer's kit-cell netlist (build/seq/seq.spice), which
 #                 signoff simulates as transistors, and the drawn blocks' GDS (make layout)
-#   make layout   the GDS of bias and ccii_oc from their scripts (build/layout/*.gds)
-#   make layout-png  the layout plots doc/bias_layout.png and doc/ccii_oc_layout.png
+#   make layout   the GDS of ccii, ccii_oc and bias from their scripts (build/layout/*.gds)
+#   make layout-png  the layout plots doc/*_layout.png
 #   make setup    installs and checks the tools and packages (tools/setup.sh)
 #   make main     the whole macro with its sequencer at tt (the main bench)
 #   make check    what CI runs: the measurement scripts' tests, the sequencer's logic
