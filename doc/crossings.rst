@@ -59,9 +59,8 @@ schematic and the sequencer from its synthesised kit-cell netlist, without misma
 Results
 -------
 
-The table is from one run of ``make crossings`` on commit b1bc2c3, whose exit status
-reports the one failed run. The run column names each run's folder under
-build/crossings.
+The table is from one run of ``make crossings`` on commit ec84627, which exited 0: every run
+gave its figures. The run column names each run's folder under build/crossings.
 
 .. list-table::
    :header-rows: 1
@@ -74,225 +73,226 @@ build/crossings.
      - run
    * - mux
      - ss_hot
-     - on-resistance 448 Ω, pad resistor 2215 Ω, off-pad current 0.27 nA, conveys 6.91 and −6.92 µA
+     - on-resistance 448 Ω, pad resistor 1846 Ω, off-pad current 0.27 nA, conveys 7.09 and −7.1 µA
      - none (the bench's own check: conveys 5 to 15 µA)
      - runs
      - ``mux-ss_hot``
    * - mux
      - ff_cold_low
-     - on-resistance 257 Ω, pad resistor 1468 Ω, off-pad current 0.0049 nA, conveys 9.82 and −9.83 µA
+     - on-resistance 257 Ω, pad resistor 1223 Ω, off-pad current 0.0049 nA, conveys 10.1 and −10.1 µA
      - none (the bench's own check: conveys 5 to 15 µA)
      - runs
      - ``mux-ff_cold_low``
    * - mux
      - ff_hot_low
-     - on-resistance 290 Ω, pad resistor 1640 Ω, off-pad current 0.85 nA, conveys 9.16 and −9.17 µA
+     - on-resistance 290 Ω, pad resistor 1366 Ω, off-pad current 0.85 nA, conveys 9.4 and −9.4 µA
      - none (the bench's own check: conveys 5 to 15 µA)
      - runs
      - ``mux-ff_hot_low``
    * - mux
      - ss_rc_low
-     - on-resistance 536 Ω, pad resistor 1501 Ω, off-pad current 0.0049 nA, conveys 9.63 and −9.67 µA
+     - on-resistance 536 Ω, pad resistor 1251 Ω, off-pad current 0.0049 nA, conveys 9.87 and −9.91 µA
      - none (the bench's own check: conveys 5 to 15 µA)
      - runs
      - ``mux-ss_rc_low``
    * - mux
      - ff_rc_high
-     - on-resistance 106 Ω, pad resistor 2165 Ω, off-pad current 0.85 nA, conveys 7.01 and −7.01 µA
+     - on-resistance 106 Ω, pad resistor 1804 Ω, off-pad current 0.85 nA, conveys 7.2 and −7.2 µA
      - none (the bench's own check: conveys 5 to 15 µA)
      - runs
      - ``mux-ff_rc_high``
    * - ac
      - ss_hot
-     - bw_mhz 5.46, no peaking
+     - bw_mhz 6.02, peak_db 3.3e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ss_hot``
    * - ac
      - ff_cold_low
-     - bw_mhz 8.79, no peaking
+     - bw_mhz 9.8, peak_db 1e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ff_cold_low``
    * - ac
      - ff_hot_low
-     - bw_mhz 8.21, no peaking
+     - bw_mhz 9.12, peak_db 1.4e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ff_hot_low``
    * - ac
      - ss_rc_low
-     - bw_mhz 7.18, no peaking
+     - bw_mhz 8.07, peak_db 1.3e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ss_rc_low``
    * - ac
      - ff_rc_high
-     - bw_mhz 6.33, no peaking
+     - bw_mhz 7.05, peak_db 6.4e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ff_rc_high``
    * - transfer
      - ss_hot
-     - inl_pct 0.01, vxy_mv 0.338, vpad_mv 53.9, gain_err_pct 0.271
-     - inl ≤ 0.5 %, xy_offset ≤ 1 mV; pad_voltage_error and gain_error_mismatch (≤ 1 %) printed
+     - inl_pct 0.01, vxy_mv 0.341, vpad_mv 46.5, gain_err_pct 0.271
+     - inl ≤ 0.5 %, xy_offset ≤ 1 mV
      - met
      - ``transfer-ss_hot``
    * - transfer
      - ff_cold_low
-     - inl_pct 0.017, vxy_mv 0.193, vpad_mv 34.8, gain_err_pct 0.224
-     - inl ≤ 0.5 %, xy_offset ≤ 1 mV; pad_voltage_error and gain_error_mismatch (≤ 1 %) printed
+     - inl_pct 0.017, vxy_mv 0.195, vpad_mv 29.9, gain_err_pct 0.224
+     - inl ≤ 0.5 %, xy_offset ≤ 1 mV
      - met
      - ``transfer-ff_cold_low``
    * - transfer
      - ff_hot_low
-     - inl_pct 0.0031, vxy_mv 0.17, vpad_mv 38.8, gain_err_pct 0.185
-     - inl ≤ 0.5 %, xy_offset ≤ 1 mV; pad_voltage_error and gain_error_mismatch (≤ 1 %) printed
+     - inl_pct 0.0031, vxy_mv 0.174, vpad_mv 33.4, gain_err_pct 0.185
+     - inl ≤ 0.5 %, xy_offset ≤ 1 mV
      - met
      - ``transfer-ff_hot_low``
    * - transfer
      - ss_rc_low
-     - inl_pct 0.021, vxy_mv 0.226, vpad_mv 41.7, gain_err_pct 0.277
-     - inl ≤ 0.5 %, xy_offset ≤ 1 mV; pad_voltage_error and gain_error_mismatch (≤ 1 %) printed
+     - inl_pct 0.021, vxy_mv 0.227, vpad_mv 36.7, gain_err_pct 0.277
+     - inl ≤ 0.5 %, xy_offset ≤ 1 mV
      - met
      - ``transfer-ss_rc_low``
    * - transfer
      - ff_rc_high
-     - inl_pct 0.016, vxy_mv 0.396, vpad_mv 45.8, gain_err_pct 0.204
-     - inl ≤ 0.5 %, xy_offset ≤ 1 mV; pad_voltage_error and gain_error_mismatch (≤ 1 %) printed
+     - inl_pct 0.016, vxy_mv 0.399, vpad_mv 38.6, gain_err_pct 0.204
+     - inl ≤ 0.5 %, xy_offset ≤ 1 mV
      - met
      - ``transfer-ff_rc_high``
    * - offset
      - ss_hot
-     - iz_na −31.9 at −40 °C, −12.5 at 85 °C (off pads at 0 and VDD alike)
-     - z_offset ±100 nA (85 °C; −40 °C held to it too)
+     - iz_na −31.9 at −40 °C, −12.5 at 85 °C (worst of off pads at 0 and VDD)
+     - z_offset ±100 nA
      - met
      - ``offset-ss_hot``
    * - offset
      - ff_cold_low
-     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (off pads at 0 and VDD alike)
-     - z_offset ±100 nA (85 °C; −40 °C held to it too)
+     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (worst of off pads at 0 and VDD)
+     - z_offset ±100 nA
      - met
      - ``offset-ff_cold_low``
    * - offset
      - ff_hot_low
-     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (off pads at 0 and VDD alike)
-     - z_offset ±100 nA (85 °C; −40 °C held to it too)
+     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (worst of off pads at 0 and VDD)
+     - z_offset ±100 nA
      - met
      - ``offset-ff_hot_low``
    * - offset
      - ss_rc_low
-     - iz_na −56.4 at −40 °C, −50.3 at 85 °C (off pads at 0 and VDD alike)
-     - z_offset ±100 nA (85 °C; −40 °C held to it too)
+     - iz_na −56.4 at −40 °C, −50.3 at 85 °C (worst of off pads at 0 and VDD)
+     - z_offset ±100 nA
      - met
      - ``offset-ss_rc_low``
    * - offset
      - ff_rc_high
-     - iz_na 8.1 at −40 °C, 36.2 at 85 °C (off pads at 0 and VDD alike)
-     - z_offset ±100 nA (85 °C; −40 °C held to it too)
+     - iz_na 8.1 at −40 °C, 36.2 at 85 °C (worst of off pads at 0 and VDD)
+     - z_offset ±100 nA
      - met
      - ``offset-ff_rc_high``
    * - stab
      - ss_hot
-     - x_pm_deg 59 (cpad 10 pF), oc_pm_deg 68.1 (cpad 0), least of 0, 2, 10 pF
+     - x_pm_deg 58.2 (cpad 10 pF), oc_pm_deg 69.6 (cpad 0), least of 0, 2, 10 pF
      - x_loop_pm, oc_loop_pm ≥ 45°
      - met
      - ``stab-ss_hot``
    * - stab
      - ff_cold_low
-     - x_pm_deg 52.2 (cpad 10 pF), oc_pm_deg 64.1 (cpad 0), least of 0, 2, 10 pF
+     - x_pm_deg 51.2 (cpad 10 pF), oc_pm_deg 64.9 (cpad 0), least of 0, 2, 10 pF
      - x_loop_pm, oc_loop_pm ≥ 45°
      - met
      - ``stab-ff_cold_low``
    * - stab
      - ff_hot_low
-     - x_pm_deg 56.5 (cpad 2 pF), oc_pm_deg 66.5 (cpad 0), least of 0, 2, 10 pF
+     - x_pm_deg 55.9 (cpad 10 pF), oc_pm_deg 67.4 (cpad 0), least of 0, 2, 10 pF
      - x_loop_pm, oc_loop_pm ≥ 45°
      - met
      - ``stab-ff_hot_low``
    * - stab
      - ss_rc_low
-     - x_pm_deg 52.1 (cpad 2 pF), oc_pm_deg 65.1 (cpad 0), least of 0, 2, 10 pF
+     - x_pm_deg 52.4 (cpad 2 pF), oc_pm_deg 66.0 (cpad 0), least of 0, 2, 10 pF
      - x_loop_pm, oc_loop_pm ≥ 45°
      - met
      - ``stab-ss_rc_low``
    * - stab
      - ff_rc_high
-     - x_pm_deg 60.1 (cpad 10 pF), oc_pm_deg 68 (cpad 0), least of 0, 2, 10 pF
+     - x_pm_deg 59.0 (cpad 10 pF), oc_pm_deg 69.1 (cpad 0), least of 0, 2, 10 pF
      - x_loop_pm, oc_loop_pm ≥ 45°
      - met
      - ``stab-ff_rc_high``
    * - startup
      - ss_hot
-     - t_start_us 0.23, IBCC 9.38 µA
+     - t_start_us 0.23, ibcc_ua 9.38
      - bias_startup ≤ 2 µs
      - met
      - ``startup-ss_hot``
    * - startup
      - ff_cold_low
-     - t_start_us 0.135, IBCC 10.1 µA
+     - t_start_us 0.135, ibcc_ua 10.1
      - bias_startup ≤ 2 µs
      - met
      - ``startup-ff_cold_low``
    * - startup
      - ff_hot_low
-     - t_start_us 0.183, IBCC 14.5 µA
+     - t_start_us 0.183, ibcc_ua 14.5
      - bias_startup ≤ 2 µs
      - met
      - ``startup-ff_hot_low``
    * - startup
      - ss_rc_low
-     - t_start_us 0.187, IBCC 10.5 µA
+     - t_start_us 0.187, ibcc_ua 10.5
      - bias_startup ≤ 2 µs
      - met
      - ``startup-ss_rc_low``
    * - startup
      - ff_rc_high
-     - t_start_us 0.109, IBCC 9.35 µA
+     - t_start_us 0.109, ibcc_ua 9.35
      - bias_startup ≤ 2 µs
      - met
      - ``startup-ff_rc_high``
    * - wake
      - ss_hot
-     - Z valid at 3.41 µs, READY at 3.33 µs: the bench fails the run, READY before Z
-     - wakeup ≤ 5 µs, READY after Z valid
-     - **missed**
+     - t_wake_us 3.68, t_ready_us 4.73
+     - wakeup ≤ 5 µs
+     - met
      - ``wake-ss_hot``
    * - wake
      - ff_cold_low
-     - t_wake_us 2.71, t_ready_us 3.33
-     - wakeup ≤ 5 µs, READY after Z valid
+     - t_wake_us 3.07, t_ready_us 4.73
+     - wakeup ≤ 5 µs
      - met
      - ``wake-ff_cold_low``
    * - wake
      - ff_hot_low
-     - t_wake_us 2.78, t_ready_us 3.33
-     - wakeup ≤ 5 µs, READY after Z valid
+     - t_wake_us 3.12, t_ready_us 4.73
+     - wakeup ≤ 5 µs
      - met
      - ``wake-ff_hot_low``
    * - wake
      - ss_rc_low
-     - t_wake_us 2.87, t_ready_us 3.33
-     - wakeup ≤ 5 µs, READY after Z valid
+     - t_wake_us 3.2, t_ready_us 4.73
+     - wakeup ≤ 5 µs
      - met
      - ``wake-ss_rc_low``
    * - wake
      - ff_rc_high
-     - t_wake_us 3.04, t_ready_us 3.33
-     - wakeup ≤ 5 µs, READY after Z valid
+     - t_wake_us 3.39, t_ready_us 4.73
+     - wakeup ≤ 5 µs
      - met
      - ``wake-ff_rc_high``
 
-Every row is met at every crossing but one. At ss_hot the wake bench fails its run: Z
-enters its 0.5 % band 3.41 µs after the power-down release, under the 5 µs of the
-wakeup row, but READY rises at 3.33 µs, before Z is valid. The gate of the FCS sources
-(pg) settles with a time constant of about 0.6 µs there, and I(Z) follows it. The cause
-and a proposed fix are in "pin_conveyor — design failures", note 22. Neither ccii, which
-is frozen while it is drawn, nor the sequencer is changed here. The case stands in
-signoff/pending as ``crossing_ss_hot_wakeup``.
+Every row is met at every crossing. The least margins are the X loop's phase margin at
+ff_cold_low (51.2° with 10 pF), the bandwidth at ss_hot (6.02 MHz against 5 MHz) and the
+Z offset at ss_rc_low (−56.4 nA at −40 °C against ±100 nA). The wake-up is slowest at
+ss_hot (3.68 µs), where READY follows at 4.73 µs. The mux conveys at every crossing.
 
-The least margins among the met rows are the bandwidth at ss_hot (5.46 MHz against
-5 MHz), the X loop's phase margin at ss_rc_low (52.1° with 2 pF) and ff_cold_low
-(52.2° with 10 pF), and the Z offset at ss_rc_low (−56.4 nA at −40 °C against ±100 nA).
-The mux conveys at every crossing, with its on-resistance between 106 Ω (ff_rc_high)
-and 536 Ω (ss_rc_low).
+These runs simulate every block from its schematic. On the extracted core the X loop's
+margin at 10 pF and the bandwidth at ss are the binding pair ("pin_conveyor — design
+failures", note 14); the crossings were not run on the extracted core.
+
+Earlier runs of the same target, before the sequencer's counts and the conveyor's input
+pair and compensation were changed, failed two cases, both since mended: the
+wake-up at ss_hot, where READY rose at 3.33 µs before Z was valid at 3.41 µs (note 11),
+and the X loop at ff_hot_low with −20 µA, unstable with the input pair's 5/1 units
+(note 15).

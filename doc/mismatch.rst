@@ -11,10 +11,12 @@ replicas) act through the sources' drain voltages and come next. The Z cascodes,
 input pair, the class-AB stage and ccii_oc are inside loops that hold their errors away
 from I(Z).
 
-Every figure below is a simulation of the schematic of ccii, mux4_tg, pad_esd and
-zload. The offset and stab runs use the sign-off configuration, in which bias and
-ccii_oc are simulated as extracted from their layouts; the zbudget and bins runs use
-the schematic of every block (``--schematic``).
+The offset and stab runs use the sign-off configuration, in which ccii, ccii_oc and bias
+are simulated as extracted from their layouts and the other blocks from their
+schematics. The zbudget and bins runs use the schematic of every block
+(``--schematic``), on commit b1bc2c3, before the input pair's units and the
+compensation capacitors took their final sizes; neither change moves the Z offset's
+sources.
 
 Offset budget
 -------------
@@ -164,9 +166,10 @@ smaller share needs a larger gate area in all four groups.
 Measured Z offset
 -----------------
 
-Run: ``signoff sim signoff/pin_conveyor.toml offset --corner C --samples 30 -j 2 --out
-build/off_C`` for C = tt, ss, ff, 30 samples each, fixed seeds. The row
-``z_offset_mismatch`` holds mean − 3 sigma and mean + 3 sigma within ±400 nA.
+Run: ``signoff sim signoff/pin_conveyor.toml offset --corner C --out build/mc_off_C`` for
+C = tt, ss, ff, 30 samples each (the row's own count), fixed seeds, on commit ec84627, with
+ccii, ccii_oc and bias extracted as in the sign-off run. The row ``z_offset_mismatch``
+holds mean − 3 sigma and mean + 3 sigma within ±400 nA.
 
 .. list-table::
    :header-rows: 1
@@ -178,32 +181,34 @@ build/off_C`` for C = tt, ss, ff, 30 samples each, fixed seeds. The row
      - mean + 3 sigma (nA)
      - row (±400 nA)
    * - tt
-     - 24.9
-     - 89.6
-     - −243.8
-     - 293.7
+     - −21.7
+     - 71.6
+     - −236.6
+     - 193.1
      - met
    * - ss
-     - 13.8
-     - 132.4
-     - −383.5
-     - 411.0
+     - −6.6
+     - 239.5
+     - −725.0
+     - 711.9
      - **missed**
    * - ff
-     - 43.0
-     - 105.4
-     - −273.1
-     - 359.1
+     - −14.5
+     - 79.4
+     - −252.6
+     - 223.7
      - met
 
-The sign-off run holds the row at tt, where it is met. The specification binds it at the
-worst corner, which is ss: that miss stands in signoff/pending. At tt the measured sigma
-agrees with the budget (89.6 against 87.3 nA). At ss one sample (the 15th) reads
-547 nA, over six budget sigmas: without it the sigma is 87.5 nA, again the budget's
-88.7 nA. Its zero-input point carried 170 nA of pad current where the others carry
-65 nA or less, so the channel was not linear about zero there, and its operating point
-needed source stepping (as did one other sample, which reads normally). Its cause is not
-found yet. The same sample reads −39 nA at tt and −26 nA at ff.
+The sign-off run holds the row at tt, where it is met, and the measured sigma there is
+under the budget's 87 nA. The specification binds the row at the worst corner, which is
+ss: that miss stands in signoff/pending. It comes from one sample. Sample 1 reads
+1158 nA because the offset bench's −20 µA calibration point settled, after source
+stepping, in a DC state in which the channel does not convey (0.27 µA of pad current
+instead of −20 µA), which misplaces the zero point that the bench derives from it.
+Without that sample the sigma at ss is 96 nA and mean ∓ 3 sigma are −336 and +242 nA.
+The second DC state is not yet understood. An earlier run on the schematic (commit
+b1bc2c3) showed the same kind of outlier at ss (sample 15, 547 nA, also after source
+stepping).
 
 Bin study
 ---------
@@ -260,13 +265,11 @@ only and does not apply to the simulated macro, and the budget's ML and MLR rows
 Loop margins under mismatch
 ---------------------------
 
-The stab rows sweep the pad capacitance but carry no samples, so a run with
-``--samples 30`` alone draws its samples at the deck's 2 pF
-(``signoff sim signoff/pin_conveyor.toml stab --corner tt --samples 30 -j 2 --out
-build/stab_tt`` and ``... --corner ss --at temp=85 ... --out build/stab_ss_hot``). The
-sweep over cpad was run with ``--at cpad=0,2e-12,1e-11`` added (``--out
-build/stab_tt_cpad``, ``-j 2``, and ``build/stab_ss_hot_cpad``, ``-j 3``), 30 samples at
-each capacitance. The 2 pF samples of both forms agree.
+The stab rows carry no samples, so the loops under mismatch are a separate record, with
+ccii, ccii_oc and bias extracted as in the sign-off run: ``signoff sim
+signoff/pin_conveyor.toml stab --corner tt --samples 30 --at cpad=0,2e-12,1e-11 -j 2
+--out build/mc_stab_tt``, and the same at the slow, hot crossing with ``--corner ss --at
+temp=85`` (``--out build/mc_stab_ss_hot``), on commit ec84627.
 
 .. list-table::
    :header-rows: 1
@@ -279,49 +282,51 @@ each capacitance. The 2 pF samples of both forms agree.
      - oc_pm_deg, worst sample
    * - tt
      - 0
-     - 66.0
-     - 65.3
-     - 68.9
-     - 68.2
+     - 61.2
+     - 60.7
+     - 65.5
+     - 64.7
    * - tt
      - 2 pF
-     - 57.7
-     - 56.2
-     - 69.6
-     - 69.0
+     - 54.5
+     - 53.9
+     - 63.1
+     - 62.3
    * - tt
      - 10 pF
-     - 53.9
-     - **52.5**
-     - 69.6
-     - 69.0
+     - 46.5
+     - **45.0**
+     - 66.4
+     - 65.6
    * - ss, 85 °C
      - 0
-     - 67.8
-     - 67.1
-     - 70.8
-     - 70.1
+     - 63.2
+     - 62.6
+     - 68.1
+     - 67.4
    * - ss, 85 °C
      - 2 pF
-     - 59.9
-     - 58.6
-     - 71.5
-     - 70.9
+     - 56.5
+     - 55.9
+     - 66.6
+     - 65.7
    * - ss, 85 °C
      - 10 pF
-     - 57.1
-     - 55.9
-     - 71.5
-     - 70.9
+     - 50.0
+     - 48.8
+     - 69.1
+     - 68.3
 
-Both loops keep at least 45° in every sample (rows ``x_loop_pm`` and ``oc_loop_pm``). The
-least margin is 52.5° for the X loop (tt, 10 pF) and 68.2° for the offset loop (tt,
-0 pF). The sample spread is small, with a sigma of 0.8° or less.
+Both loops keep at least 45° in every sample. The least margin is 45.0° for the X loop
+(tt, 10 pF), with a sample sigma of 0.8°, and 62.3° for the offset loop (tt, 2 pF). The
+X loop's margin at 10 pF has no room for mismatch at tt: it sits on the trade with the
+bandwidth recorded in "pin_conveyor — design failures", note 14.
 
 Headroom under mismatch
 -----------------------
 
 ``signoff sim signoff/pin_conveyor.toml headroom --corner ss --samples 30 --at temp=-40 -j 1
 --out build/head_ss`` gives a least Vds − Vdsat of 52.4 mV nominal and 31.1 mV in the
-worst sample (the MU units, at +20 µA). The headroom row (50 mV) carries no samples, so this
-gates nothing.
+worst sample (the MU units, at +20 µA), on commit b1bc2c3 with ccii from its schematic.
+The headroom row (50 mV) carries no samples, so this gates nothing, and it was not rerun
+on the extracted core.
