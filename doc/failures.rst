@@ -46,7 +46,6 @@ Conveyor (ccii) and offset compensation (ccii_oc)
     +20 µA, gain error 1.0% (tt) and 1.3% (ss), which the wake bench's 1% conveyance check
     rejects. Fix: twelve wide cascode units a side (nearer weak inversion), cascode biases
     with more headroom at the sources: 0.52% (tt), 0.62% (ss).
-
 11. **Z valid after READY at ss.** With the FCS sources at 12 + 12 units of 38/9.5 µm,
     READY rose 3.33 µs after the PD release and Z entered its 0.5 % band only at 3.45 µs
     (wake, ss, schematic, commit 43f1c9d), and at 3.41 µs at ss 85 °C (wake, crossing
@@ -58,7 +57,10 @@ Conveyor (ccii) and offset compensation (ccii_oc)
     1.4 MHz and cost 17 mV of headroom at ss −40 °C (wake and headroom, ss, schematic). Fix:
     READY 20 clocks after the mux closes instead of 12 (rtl/seq.sv, N_READY), and the
     benches' windows moved with it: READY at 4.13 µs, Z valid at 3.80 µs (wake, ss,
-    schematic).
+    schematic). On the extracted core the conveyor came up later (note 16), and Z was
+    valid at 4.22 µs, after READY at 4.13 µs (wake, ss). The mux now closes 26 clocks
+    after ENA instead of 20 (N_BIAS), once the conveyor has settled: Z valid at 4.34 µs,
+    READY at 4.73 µs (wake, ss, extracted core).
 12. **Z cascodes in triode at ss 85 °C, 1.62 V.** The cascodes' bias diodes MPCR and MNCR
     ran in strong inversion, so their Vsg hardly moved with temperature, while the
     cascodes near weak inversion followed their threshold: P fell 100 mV from cold to hot,
