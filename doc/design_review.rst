@@ -188,7 +188,7 @@ figures name their run.
    * - O6
      - The extracted core lost 14° of X-loop margin against the schematic
      - high
-     - the diamond nets' wiring and couplings cut in the layout, C1, C2 enlarged, CRD and CRDR added (failures, note 33)
+     - the diamond nets' wiring and couplings cut in the layout, C1, C2 enlarged, CRD and CRDR added (failures, note 34)
      - ``stab`` on the extracted core
      - as D3
 
