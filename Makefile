@@ -70,7 +70,7 @@ doc/%_layout.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd width=900
 
 CROSSING_CORNERS = ss_hot ff_cold_low ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES = mux ac transfer offset stab startup wake
+CROSSING_BENCHES = mux ac transfer offset stab startup wake rail_pull
 
 .PHONY: crossings
 CROSSING_RUNS = $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),$(b)-$(c)))

@@ -55,8 +55,12 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conv
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* reset before each analysis: where Newton fails, ngspice falls back to a transient
+* operating point, and the next analysis, unless the circuit is reset first, carries a
+* capacitor current in the kit's diodes (failures, note 35); reset undoes alter
 alter vs0 dc = 1.13
 op
+reset
 alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
@@ -69,6 +73,7 @@ let vlo = v0 - 20e-6 * rtot
 let vhi = v0 + 20.5e-6 * rtot
 let vst = 20e-6 * rtot
 * three points: -20, 0, +20 uA
+reset
 dc vs0 $&vlo $&vhi $&vst
 let ip = i(vp0)
 let izz = i(vmp) - i(vzp)

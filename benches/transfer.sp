@@ -62,8 +62,12 @@ set wr_vecnames
 * source-to-I(PAD) line from two points near +-20 uA: slope 1/rtot (10 kOhm + pad cell +
 * mux + Rx) and the source voltage v0 that gives zero current (Y plus the X-Y offset,
 * which under mismatch is worth several % of I(PAD) at 5 uA)
+* reset before each analysis: where Newton fails, ngspice falls back to a transient
+* operating point, and the next analysis, unless the circuit is reset first, carries a
+* capacitor current in the kit's diodes (failures, note 35); reset undoes alter
 alter vs0 dc = 1.13
 op
+reset
 alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
@@ -75,6 +79,7 @@ end
 let vlo = v0 - 20e-6 * rtot
 let vhi = v0 + 20.5e-6 * rtot
 let vst = 1e-6 * rtot
+reset
 dc vs0 $&vlo $&vhi $&vst
 let iset = (v(s0) - op2.v0) / op2.rtot
 let ipad = i(vp0)

@@ -107,18 +107,25 @@ Conveyor (ccii) and offset compensation (ccii_oc)
     conducted and pg crept down on MNP's 10 µA alone. Fix: CK at 16 × 16 µm, which lifts
     bst to 0.97 V there.
 
-17. **Slow recovery from the pull to VDD (open).** In CI on commit f3b04f7 the main bench
+17. **Slow recovery from the pull to VDD.** In CI on commit f3b04f7 the main bench
     read 4.68 % at tt (row function_tt), and at ff the pad current in the first window
     after the rail pulls was 2.2 % short of its set value, so that run gave no figure.
-    While the pad is pulled to VDD, P rises to the rail, MB turns fully on, and MNB2 pulls
-    VCP down to 0.16 V, from where MPU's 0.16 µA charges CCP (27 × 27 µm) back at
-    0.12 V/µs. For about 8 µs P sits low and I(Z) falls 1.4 µA short at −20 µA (a step
-    transient of the analog part with the main bench's overloads and pulls, tt, extracted
-    core). Without CCP the same transient settles to 0.05 % within 1.5 µs of the release,
-    and the regulation loop does not ring (cascode_step, ss, schematic), but the
-    bandwidth at ss falls to 4.67 MHz with 0.3 dB of peaking (ac, ss, extracted core), so
-    CCP stays. Not mended: the fix wanted is a bound on MB's current, or a fast pull-up of
-    VCP that acts only far from its operating point. Both rows stand in signoff/pending.
+    While the pad is pulled to VDD, P rises, MB turns fully on, and MNB2 pulls VCP down
+    to about 0 V (a wind-up of the regulation loop's integrator), from where MPU's
+    0.16 µA charges CCP (27 × 27 µm) back at 0.12 V/µs. For about 8 µs P sits low and
+    I(Z) falls 1.4 µA short at −20 µA. Without CCP the channel recovers within 1.5 µs,
+    but the bandwidth at ss falls to 4.67 MHz (ac, ss, extracted core), so CCP stays.
+    Tries on the schematic with the block bench rail_pull (the pulls of the main bench,
+    then −20 µA; error averaged 1 µs after the release): a diode from P to VCP that
+    bounds Vsg(MZP) leaked 40 nA into VCP at the operating point (0.13 % of gain error);
+    a bound on MNB2's current left VCP to wind down all the same; MQ alone (LVT PMOS from
+    VDD, gate P, into VCP) mended tt (0.68 %) but wound VCP up to VDD during the pull to
+    VSS, from where MNB2 took 2 µs at ss (16 %); with MFL in series MQ still conducted at
+    the operating point at ff 85 °C from VDD (P 26 mV off). Fix: MQ's source on SCP,
+    where P sits at the operating point, so MQ conducts only when P is far below it,
+    and MFL (native NMOS, gate VCPR) in series, which stops the pull-up at about the
+    replica's VCP: 0.05 %, 0.11 % and 0.10 % at tt, ss and ff (was 3.6 %, 0.18 % and
+    3.3 %), P at the operating point unmoved (rail_pull, schematic).
 18. **On-resistance 1128 Ω at ss −40 °C.** Both transmission gates N 20/P 40 with bodies at
     the rails; the LVT NMOS is nearly off at 0.9 V there. Fix: A's PMOS widened to 72 µm,
     B's bodies at VREF (no body effect): 565 Ω (block bench, ss).
@@ -223,3 +230,19 @@ Layout
     nets outside their own capacitors fell to 6.7 fF or less, and the X loop's margin at
     10 pF to 52.3°, 51.1° and 53.4° at tt, ss and ff (``signoff sim
     signoff/pin_conveyor.toml stab --corner tt``, ss and ff, ccii extracted).
+
+Simulation
+----------
+
+35. **A false operating point in a mismatch sample.** In the offset bench's 30 samples at
+    ss on the extracted core, sample 1 read 1158 nA, and after the MQ fix 1883 nA,
+    against a sigma of about 96 nA for the others. At reltol = 1e-6 its first operating
+    point did not converge; gmin and source stepping failed, and ngspice's fallback, a
+    transient operating point, settled in a state in which each ESD diode to VDD carried
+    3.1 µA at 1.59 V of reverse bias (1.6 pA in sample 2 at the same bias, and in a
+    stand-alone run of the diode), so the three off pads sat at 31 mV and the zero point
+    of the channel moved by 1.9 µA (offset, ss, samples 1 and 2, extracted core). At
+    reltol = 1e-5 sample 1 converged directly and sample 19 then failed the same way.
+    Fix: the offset and transfer benches run at reltol = 1e-4; samples 1 and 19 then
+    converge without the fallback, and sample 2 reads the same to eight digits as at
+    1e-6.

@@ -233,6 +233,7 @@ natives = [
     (5, 0.5, ("D7", "GN", "VB"), False),   # M7
     (5, 0.5, ("D7R", "GNR", "VA"), False),   # M7R
     (30, 0.5, ("P", "GN", "XF"), False),   # M6
+    (1, 0.5, ("MQD", "VCPR", "VCP"), False),   # MFL
 ]
 diamond = (10, 0.5, ("GP", "GP", "VB"), True)   # M9
 replica = (10, 0.5, ("GPR", "GPR", "VA"), True)   # M9R
@@ -278,7 +279,7 @@ loads = [load_dummy, (4, 2, ("VA", "VC", "VDD"), False), (4, 2, ("VB", "VC", "VD
 vbb = (4, 4, ("VBB", "VBB", "SCP"), True)
 string_dummy = (4, 4, ("VDD", "VDD", "VDD"), True)
 string = [string_dummy] + [vbb] * 4 + [(4, 4, ("NB", "VBB", "P"), False), (4, 4, ("NBR", "VBB", "PR"), False)]
-string += [vbb] * 4 + [string_dummy]
+string += [vbb] * 4 + [string_dummy, (1, 4, ("MQD", "P", "SCP"), False)]   # MQ
 specs = cascodes + loads + string
 gates_pz, y = channel(yp + 0.6, gate_nets(specs))
 edge = y + 0.7

@@ -46,6 +46,10 @@ XMBR NBR VBB PR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMNBR1 NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMNBR2 VCPR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMPUR VCPR pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* MQ, MFL: pull VCP up to about VCPR while P is far below SCP (after the pad is pulled to
+* VDD); MQ is off at the operating point, where P is about SCP
+XMQ MQD P SCP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMFL MQD VCPR VCP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCCP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=1
 XMOFC VCP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMOFCR VCPR ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
