@@ -59,7 +59,7 @@ schematic and the sequencer from its synthesised kit-cell netlist, without misma
 Results
 -------
 
-The table is from one run of ``make crossings`` on commit ec84627, which exited 0: every run
+The table is from one run of ``make crossings`` on commit 115ded5, which exited 0: every run
 gave its figures. The run column names each run's folder under build/crossings.
 
 .. list-table::
@@ -115,7 +115,7 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``ac-ff_cold_low``
    * - ac
      - ff_hot_low
-     - bw_mhz 9.12, peak_db 1.4e−06
+     - bw_mhz 9.11, peak_db 1.4e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ff_hot_low``
@@ -127,7 +127,7 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``ac-ss_rc_low``
    * - ac
      - ff_rc_high
-     - bw_mhz 7.05, peak_db 6.4e−06
+     - bw_mhz 7.04, peak_db 6.4e−06
      - bandwidth ≥ 5 MHz
      - met
      - ``ac-ff_rc_high``
@@ -169,13 +169,13 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``offset-ss_hot``
    * - offset
      - ff_cold_low
-     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (worst of off pads at 0 and VDD)
+     - iz_na −31.2 at −40 °C, −27.6 at 85 °C (worst of off pads at 0 and VDD)
      - z_offset ±100 nA
      - met
      - ``offset-ff_cold_low``
    * - offset
      - ff_hot_low
-     - iz_na −31.2 at −40 °C, −27.7 at 85 °C (worst of off pads at 0 and VDD)
+     - iz_na −31.2 at −40 °C, −27.6 at 85 °C (worst of off pads at 0 and VDD)
      - z_offset ±100 nA
      - met
      - ``offset-ff_hot_low``
@@ -187,7 +187,7 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``offset-ss_rc_low``
    * - offset
      - ff_rc_high
-     - iz_na 8.1 at −40 °C, 36.2 at 85 °C (worst of off pads at 0 and VDD)
+     - iz_na 8.1 at −40 °C, 36.3 at 85 °C (worst of off pads at 0 and VDD)
      - z_offset ±100 nA
      - met
      - ``offset-ff_rc_high``
@@ -265,7 +265,7 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``wake-ff_cold_low``
    * - wake
      - ff_hot_low
-     - t_wake_us 3.12, t_ready_us 4.73
+     - t_wake_us 3.13, t_ready_us 4.73
      - wakeup ≤ 5 µs
      - met
      - ``wake-ff_hot_low``
@@ -277,15 +277,49 @@ gave its figures. The run column names each run's folder under build/crossings.
      - ``wake-ss_rc_low``
    * - wake
      - ff_rc_high
-     - t_wake_us 3.39, t_ready_us 4.73
+     - t_wake_us 3.41, t_ready_us 4.73
      - wakeup ≤ 5 µs
      - met
      - ``wake-ff_rc_high``
+   * - rail_pull
+     - ss_hot
+     - err_pct 0.24, 0.21, 0.19 and 0.16 at 1, 1.4, 2 and 4 µs after the release, vcp_min_v −0.21
+     - none (the main bench's function rows, ≤ 1 %, read from 1.4 µs)
+     - runs
+     - ``rail_pull-ss_hot``
+   * - rail_pull
+     - ff_cold_low
+     - err_pct 0.066, 0.13, 0.17 and 0.18 at 1, 1.4, 2 and 4 µs after the release, vcp_min_v −0.08
+     - none (the main bench's function rows, ≤ 1 %, read from 1.4 µs)
+     - runs
+     - ``rail_pull-ff_cold_low``
+   * - rail_pull
+     - ff_hot_low
+     - err_pct 0.062, 0.12, 0.15 and 0.16 at 1, 1.4, 2 and 4 µs after the release, vcp_min_v −0.29
+     - none (the main bench's function rows, ≤ 1 %, read from 1.4 µs)
+     - runs
+     - ``rail_pull-ff_hot_low``
+   * - rail_pull
+     - ss_rc_low
+     - err_pct 0.16, 0.22, 0.25 and 0.26 at 1, 1.4, 2 and 4 µs after the release, vcp_min_v −0.05
+     - none (the main bench's function rows, ≤ 1 %, read from 1.4 µs)
+     - runs
+     - ``rail_pull-ss_rc_low``
+   * - rail_pull
+     - ff_rc_high
+     - err_pct 0.11, 0.055, 0.023 and 0.0022 at 1, 1.4, 2 and 4 µs after the release, vcp_min_v −0.11
+     - none (the main bench's function rows, ≤ 1 %, read from 1.4 µs)
+     - runs
+     - ``rail_pull-ff_rc_high``
 
 Every row is met at every crossing. The least margins are the X loop's phase margin at
 ff_cold_low (51.2° with 10 pF), the bandwidth at ss_hot (6.02 MHz against 5 MHz) and the
 Z offset at ss_rc_low (−56.4 nA at −40 °C against ±100 nA). The wake-up is slowest at
 ss_hot (3.68 µs), where READY follows at 4.73 µs. The mux conveys at every crossing.
+rail_pull has no row of its own: its error, |I(Z) + I(PAD)| in % of 40 µA at −20 µA,
+includes the channel's static gain error there (0.002 to 0.26 %, the figure 4 µs after
+the release), and 1 µs after the release it differs from that settled figure by 0.11 %
+or less at every crossing (failures, note 17).
 
 These runs simulate every block from its schematic. On the extracted core the X loop's
 margin at 10 pF and the bandwidth at ss are the binding pair ("pin_conveyor — design

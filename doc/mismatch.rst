@@ -166,9 +166,9 @@ smaller share needs a larger gate area in all four groups.
 Measured Z offset
 -----------------
 
-Run: ``signoff sim signoff/pin_conveyor.toml offset --corner C --out build/mc_off_C`` for
-C = tt, ss, ff, 30 samples each (the row's own count), fixed seeds, on commit ec84627, with
-ccii, ccii_oc and bias extracted as in the sign-off run. The row ``z_offset_mismatch``
+Run: ``signoff sim signoff/pin_conveyor.toml offset --corner C -j 2 --out build/mc_off_C``
+for C = tt, ss, ff, 30 samples each (the row's own count), fixed seeds, on commit ac68403,
+with ccii, ccii_oc and bias extracted as in the sign-off run. The row ``z_offset_mismatch``
 holds mean − 3 sigma and mean + 3 sigma within ±400 nA.
 
 .. list-table::
@@ -181,34 +181,39 @@ holds mean − 3 sigma and mean + 3 sigma within ±400 nA.
      - mean + 3 sigma (nA)
      - row (±400 nA)
    * - tt
-     - −21.7
-     - 71.6
-     - −236.6
-     - 193.1
+     - 19.0
+     - 96.8
+     - −271.5
+     - 309.5
      - met
    * - ss
-     - −6.6
-     - 239.5
-     - −725.0
-     - 711.9
-     - **missed**
+     - −9.2
+     - 95.1
+     - −294.5
+     - 276.0
+     - met
    * - ff
-     - −14.5
-     - 79.4
-     - −252.6
-     - 223.7
+     - 31.1
+     - 112.4
+     - −306.0
+     - 368.3
      - met
 
-The sign-off run holds the row at tt, where it is met, and the measured sigma there is
-under the budget's 87 nA. The specification binds the row at the worst corner, which is
-ss: that miss stands in signoff/pending. It comes from one sample. Sample 1 reads
-1158 nA because the offset bench's −20 µA calibration point settled, after source
-stepping, in a DC state in which the channel does not convey (0.27 µA of pad current
-instead of −20 µA), which misplaces the zero point that the bench derives from it.
-Without that sample the sigma at ss is 96 nA and mean ∓ 3 sigma are −336 and +242 nA.
-The second DC state is not yet understood. An earlier run on the schematic (commit
-b1bc2c3) showed the same kind of outlier at ss (sample 15, 547 nA, also after source
-stepping).
+The sign-off run holds the row at tt. The sigma lies within the budget's 110 nA at tt and
+ss and just over it at ff; with 30 samples a measured sigma lies within about −20 % and
++34 % of the true one at 95 % confidence.
+
+An earlier run on commit ec84627 read sigma 71.6, 239.5 and 79.4 nA at tt, ss and ff. Two
+things changed since. At ss, sample 1 read 1158 nA there: its first operating point did
+not converge, ngspice fell back to a transient operating point, and the analyses after it
+carried a capacitor current of 3.1 µA in each ESD diode to VDD (failures, note 35); the
+offset bench now resets the circuit before each analysis, and sample 1 reads 74.8 nA.
+Six of the 30 ss samples still take the fallback for one operating point; a run of the
+same 30 at reltol = 1e-4 without the resets, in which one sample took it and read the
+same as it does now, gave the same mean and sigma to 0.1 nA. Second, MQ and MFL were
+added to ccii (failures, note 17); they are off at the operating point, but two more
+devices change which random draw each device of the netlist takes, so the 30 samples are
+a new draw, which accounts for tt moving from 71.6 to 96.8 nA within the spread above.
 
 Bin study
 ---------
@@ -269,7 +274,8 @@ The stab rows carry no samples, so the loops under mismatch are a separate recor
 ccii, ccii_oc and bias extracted as in the sign-off run: ``signoff sim
 signoff/pin_conveyor.toml stab --corner tt --samples 30 --at cpad=0,2e-12,1e-11 -j 2
 --out build/mc_stab_tt``, and the same at the slow, hot crossing with ``--corner ss --at
-temp=85`` (``--out build/mc_stab_ss_hot``), on commit ec84627.
+temp=85`` (``--out build/mc_stab_ss_hot``), on commit ec84627, before MQ and MFL were
+added to ccii (they are off at the operating point).
 
 .. list-table::
    :header-rows: 1
