@@ -31,42 +31,75 @@ connected. Y, VMID and CLK (10 MHz) come from the chip.
 
 ## Results
 
-Figures from the **schematic** (no block is drawn yet: every block is simulated from its
-SPICE netlist, the sequencer from its synthesised kit-cell netlist), made by CI:
-`.ci/run` on a clean clone of commit ba406b6 with an empty HOME, 2026-12-25, 22 min on
-the 8-core machine, verdict **SIGNOFF OPEN** (all that failed is pending). Since then
-only the review table changed. "Worst" is the
-worst over the corners the row names (tt 1.8 V 27 °C; ss 1.62 V −40 °C, high R and C; ff
-1.98 V 85 °C, low R and C) and the row's `at` values.
+CI made these figures: `.ci/run` on a clean clone of commit 0d297e3 with an empty HOME,
+2026-12-25, 41 min on the 8-core machine, verdict **SIGNOFF OPEN**: everything that failed
+is on the pending list. Since then only the documents changed. The run is over the
+30-minute aim: the main bench on the extracted core takes about 20 minutes a corner, and
+the planted mux fault runs it once more at tt (16 minutes of faults). The conveyor core (ccii,
+ccii_oc and bias) is simulated as extracted from its layout, capacitance only. The pad
+cells, the mux and the Z load are simulated from their schematics, and the sequencer from
+its synthesised kit-cell netlist. "Worst" is taken over the corners that the row names
+(tt 1.8 V 27 °C; ss 1.62 V −40 °C, high R and C; ff 1.98 V 85 °C, low R and C) and over
+the row's `at` values.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| inl | ≤ 0.5 % of 40 µA | 0.063 % | ss | met |
-| z_offset (85 °C, off pads at 0 and VDD) | ±100 nA | 31.1 nA | ff | met |
-| z_offset_mismatch (30 samples, 3σ) | ±400 nA | 1751 nA (σ 551 nA) | tt | **not met**: pending |
-| xy_offset | ≤ 1 mV | 0.394 mV | ss | met |
-| bandwidth (10 pF, −20/0/+20 µA) | ≥ 5 MHz | 7.34 MHz (peak 0.74 dB at tt) | ss | met |
-| wakeup | ≤ 5 µs | 2.42 µs (READY at 3.33 µs) | ss | met |
-| pd_current (CLK running) | ≤ 1 µA | 0.021 µA | ff 85 °C | met |
-| active_current | ≤ 250 µA | 120.4 µA | tt | met |
-| function_tt (whole macro, sequencer as cells) | ≤ 1 % | 0.309 % | tt | met |
-| function | ≤ 1 % | 0.350 % | ss | met |
-| x_loop_pm (cpad 0, 2, 10 pF; voltage- and current-fed pad, mux open) | ≥ 45° | 46.9° | tt, 10 pF | met |
-| oc_loop_pm (same variants) | ≥ 45° | 66.0° | ff, 0 pF | met |
-| bias_startup | ≤ 2 µs | 0.18 µs | ss | met |
-| model_gain | ≤ 0.5 % | — | — | **not built**: pending (the model) |
-| seq_bench (Icarus, netlist) | 0 failures | 0 | — | met |
-| seq_reset | 0 unknown outputs | 0 | — | met |
-| seq_slack, seq_route (OpenROAD flow) | ≥ 0 ns, 0 | — | — | **not built**: pending |
-| pad_voltage_error (reported) | — | 44.6 mV | ss | reported |
-| gain_error_mismatch (stretch) | ≤ 1 % | 0.498 % | tt, 30 samples | met |
-| thd (stretch, model) | ≤ −66 dBc | — | — | not built (the model) |
+| row | limit | worst figure | where | view | status |
+|---|---|---|---|---|---|
+| inl | ≤ 0.5 % of 40 µA | 0.0403 % | ss | extracted core | met |
+| z_offset (85 °C, off pads at 0 and VDD) | ±100 nA | −12.7 nA | ss, off pads at VDD | extracted core | met |
+| z_offset_mismatch (30 samples at tt, mean ∓ 3σ) | ±400 nA | −271.5 and +309.5 nA | tt | extracted core | met; also met at ss and ff (doc/mismatch.rst) |
+| xy_offset | ≤ 1 mV | 0.332 mV | ss | extracted core | met |
+| bandwidth (10 pF, −20/0/+20 µA) | ≥ 5 MHz | 5.05 MHz | ss | extracted core | met |
+| wakeup | ≤ 5 µs | 4.43 µs (READY at 4.73 µs) | ss | extracted core | met |
+| pd_current (CLK running) | ≤ 1 µA | 0.0218 µA | ff 85 °C | extracted core | met |
+| active_current | ≤ 250 µA | 181 µA | tt | extracted core | met |
+| function_tt (whole macro, sequencer as cells) | ≤ 1 % | 0.152 % | tt | extracted core | met |
+| function | ≤ 1 % | 0.335 % | ss | extracted core | met |
+| x_loop_pm (0, 2, 10 pF; voltage- and current-fed pad, mux open) | ≥ 45° | 45.2° | ss, 10 pF | extracted core | met |
+| oc_loop_pm (same variants) | ≥ 45° | 62.3° | ff, 2 pF | extracted core | met |
+| bias_startup | ≤ 2 µs | 0.284 µs | ss | extracted core | met |
+| headroom (project's row, ss −40 and 85 °C) | ≥ 50 mV | 53.8 mV | ss −40 °C | extracted core | met |
+| model_gain | ≤ 0.5 % | — | — | — | **not built**: pending (the model) |
+| seq_bench (Icarus, netlist) | 0 failures | 0 | — | netlist | met |
+| seq_reset | 0 unknown outputs | 0 | — | netlist | met |
+| seq_slack, seq_route (OpenROAD flow) | ≥ 0 ns, 0 | — | — | — | **not built**: pending |
+| pad_voltage_error (reported) | — | 44.9 mV | ss | extracted core | reported |
+| gain_error_mismatch (stretch) | ≤ 1 % | 0.263 % | tt, 30 samples | extracted core | met |
+| thd (stretch, model) | ≤ −66 dBc | — | — | — | not built (the model) |
 
-Planted faults, each caught in that run: `mux_en_polarity` (the mux's shunt switch driven
-with the wrong enable polarity) makes `function_tt` read 2.95 %; `seq_ready_late` (READY
-not forced low on a SEL change) makes `seq_bench` read 66 failures. What is not built
-yet (the drawn blocks, the Verilog-A model, the sequencer's OpenROAD flow, two more
-faults, the crossing runs, the datasheet) is listed in signoff/pending.
+The drawn blocks' own configurations, in the same run (DRC in KLayout and Magic, LVS in
+Magic and netgen, each row on the extracted block):
+
+| configuration | row | limit | worst figure | DRC, LVS | verdict |
+|---|---|---|---|---|---|
+| signoff/ccii.toml | z_output_resistance | ≥ 15 MΩ | 16.0 MΩ (ff) | clean, match | SIGNOFF PASS |
+| signoff/ccii_oc.toml | oc_current | ≤ 20 µA | 2.58 µA | clean, match | SIGNOFF PASS |
+| signoff/ccii_oc.toml | oc_gain (stretch) | ≥ 60 dB | 32.6 dB (ss) | | unmet, listed in signoff/pending |
+| signoff/bias.toml | bias_current | 5.5–17 µA | 6.71 to 14.9 µA | clean, match | SIGNOFF PASS |
+
+Figures printed beside the rows, from the same run:
+
+| figure | value | where |
+|---|---|---|
+| rx_ohm, slope of V(X) against I(PAD) | 7.66 Ω | worst over tt, ss, ff |
+| Z window, vz_min to vz_max over ±20 µA | 0.480 to 1.140 V | ss |
+| off-pad current of an unselected pad, either rail | 0.85 nA | ff 85 °C 1.62 V (mux block bench, schematic, `make crossings`) |
+
+The power-down row's figure counts the sequencer's 61 cells as the kit's SPICE models
+them. The kit's Liberty (sky130_fd_sc_hd__ff_100C_1v95) gives 832 nW for the same cells,
+or 0.43 µA at 1.95 V, which is the larger estimate of the power-down current. One
+dfrtp_1 in reset reads 1.37 nW in the models at that corner against 35.3 nW in the
+Liberty (`make leak`, doc/design_review.rst, D9).
+
+Planted faults, each run in CI and each caught: mux_en_polarity (the mux's shunt switch
+with its gate drives swapped) by function_tt, 4.04 % at tt; seq_ready_late (READY not
+dropped at once when SEL changes) by seq_bench, 66 failures; bias_spare_as_output (the
+end dummy of bias's PMOS mirror row drawn as a fifth IBCC unit) by LVS of
+signoff/bias.toml.
+
+The crossing runs (`make crossings`, every block from its schematic) are in
+doc/crossings.rst. The mismatch records (the Z offset's device budget, 30 samples at each
+corner, the loops under mismatch) are in doc/mismatch.rst. Design failures and their
+fixes are in doc/failures.rst, and the review table in doc/design_review.rst.
 
 ## Set-up and use
 
@@ -79,7 +112,8 @@ tools and the SKY130 kit in /opt/pdk) and do the work:
 Both start with `make setup` (tools/setup.sh: Debian's patch and make if missing, numpy
 and pytest from PyPI if missing, and a check that ngspice, Yosys, Icarus Verilog, signoff
 and the kit are there). `make r3` and `make blocks` run the design benches of
-benches/blocks (the R3 operating points, the mux alone).
+benches/blocks (the R3 operating points, the mux alone), `make crossings` the crossing
+runs, `make leak` the kit flop's leakage, and `make layout-png` the layout plots.
 
 The project needs **signoff**, the sign-off tool installed on these machines, to judge
 it: `make check` ends with `signoff run signoff/pin_conveyor.toml`, whose last line is
@@ -92,8 +126,9 @@ failed is on the pending list, signoff/pending, which `make check` prints.
 |---|---|
 | spice/ | the blocks, one a file: pad_esd, mux4_tg, ccii, ccii_oc, bias, zload; the top pin_conveyor.spice |
 | rtl/seq.sv | the wake-up sequencer; flow/seq.mk, flow/synth.ys, flow/v2spice.py synthesise it to sky130_fd_sc_hd and write build/seq/seq.spice (built, not committed) |
-| benches/ | the sign-off benches (plain ngspice decks): transfer, offset, ac, stab, startup, wake, supply, main; measure/ holds their Python measurement scripts; blocks/ the design benches |
+| benches/ | the sign-off benches (plain ngspice decks): transfer, offset, ac, stab, headroom, startup, wake, supply, main; measure/ holds their Python measurement scripts; blocks/ the block benches and design benches, and the crossings' configuration |
+| layout/ | the klayout.db scripts of the drawn blocks (ccii, ccii_oc, bias) and their device module; `make layout` writes build/layout/*.gds (not committed) |
 | tb/ | the sequencer's self-checking Icarus bench and its runner |
 | tests/ | the measurement scripts' tests (cases/: the records they read), faults/: planted bugs |
-| signoff/ | pin_conveyor.toml, the locked limits' copy, pending |
-| doc/ | design_review.rst (the review table), failures.rst (design failures met), crossings.rst (the crossing runs), mismatch.rst (the Z offset budget and the mismatch runs) |
+| signoff/ | pin_conveyor.toml (the macro), ccii.toml, ccii_oc.toml and bias.toml (the drawn blocks), the locked limits' copy, pending |
+| doc/ | design_review.rst (the review table), failures.rst (design failures met), crossings.rst (the crossing runs), mismatch.rst (the Z offset budget and the mismatch runs), *_layout.png (the drawn blocks, made by `make layout-png`) |
