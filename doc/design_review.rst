@@ -118,7 +118,7 @@ figures name their run.
      - high
      - wider followers; after extraction, C1 and C2 at 28 × 28 µm, CRD and CRDR across RD and RDR, the diamond nets drawn apart; pad resistor 1.5 kΩ (see O5)
      - rows ``x_loop_pm``, ``oc_loop_pm`` on the extracted core; ``stab`` with 30 samples at tt and at ss 85 °C (doc/mismatch.rst)
-     - met: 45.2° at ss, 10 pF (CI); under mismatch the worst sample read 45.0° (tt, 10 pF) and 48.8° (ss 85 °C, 10 pF) on commit ec84627, before MQ and MFL (doc/mismatch.rst)
+     - met: 45.2° at ss, 10 pF (CI); under mismatch the worst of 30 samples reads 45.4° (tt, 10 pF) and 49.1° (ss 85 °C, 10 pF) (doc/mismatch.rst)
    * - D4
      - Each off pad leaks about 4 µA at ff 85 °C through the mux's pad-side LVT PMOS
      - high

@@ -272,10 +272,10 @@ Loop margins under mismatch
 
 The stab rows carry no samples, so the loops under mismatch are a separate record, with
 ccii, ccii_oc and bias extracted as in the sign-off run: ``signoff sim
-signoff/pin_conveyor.toml stab --corner tt --samples 30 --at cpad=0,2e-12,1e-11 -j 2
+signoff/pin_conveyor.toml stab --corner tt --samples 30 --at cpad=0,2e-12,1e-11 -j 3
 --out build/mc_stab_tt``, and the same at the slow, hot crossing with ``--corner ss --at
-temp=85`` (``--out build/mc_stab_ss_hot``), on commit ec84627, before MQ and MFL were
-added to ccii (they are off at the operating point).
+temp=85`` (``--out build/mc_stab_ss_hot``), on commit 9d51f26. No run took ngspice's
+transient-op fallback.
 
 .. list-table::
    :header-rows: 1
@@ -288,45 +288,47 @@ added to ccii (they are off at the operating point).
      - oc_pm_deg, worst sample
    * - tt
      - 0
-     - 61.2
-     - 60.7
-     - 65.5
-     - 64.7
+     - 61.1
+     - 60.6
+     - 65.4
+     - 64.9
    * - tt
      - 2 pF
      - 54.5
-     - 53.9
+     - 53.7
      - 63.1
-     - 62.3
+     - 62.5
    * - tt
      - 10 pF
-     - 46.5
-     - **45.0**
-     - 66.4
-     - 65.6
+     - 46.4
+     - **45.4**
+     - 66.3
+     - 65.8
    * - ss, 85 °C
      - 0
-     - 63.2
+     - 63.1
      - 62.6
      - 68.1
-     - 67.4
+     - 67.6
    * - ss, 85 °C
      - 2 pF
      - 56.5
-     - 55.9
-     - 66.6
-     - 65.7
+     - 55.8
+     - 66.5
+     - 65.9
    * - ss, 85 °C
      - 10 pF
-     - 50.0
-     - 48.8
-     - 69.1
-     - 68.3
+     - 49.9
+     - 49.1
+     - 69.0
+     - 68.5
 
-Both loops keep at least 45° in every sample. The least margin is 45.0° for the X loop
-(tt, 10 pF), with a sample sigma of 0.8°, and 62.3° for the offset loop (tt, 2 pF). The
-X loop's margin at 10 pF has no room for mismatch at tt: it sits on the trade with the
-bandwidth recorded in "pin_conveyor — design failures", note 14.
+Both loops keep at least 45° in every sample. The least margin is 45.4° for the X loop
+(tt, 10 pF), with a sample sigma of 0.54°, and 62.5° for the offset loop (tt, 2 pF). The
+X loop's margin at 10 pF has little room for mismatch at tt: it sits on the trade with
+the bandwidth recorded in "pin_conveyor — design failures", note 14. An earlier run on
+commit ec84627, before MQ and MFL, read 45.0° and 48.8° as the worst X-loop samples at
+tt and ss 85 °C with 10 pF; as with the offset, the added devices change the draw.
 
 Headroom under mismatch
 -----------------------
