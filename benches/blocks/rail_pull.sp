@@ -56,13 +56,20 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conv
 .save v(s0) i(vp0) i(vmp) i(vzp) v(xdut.xcc.p) v(xdut.xcc.vcp) v(x) v(z)
 .control
 set num_threads=1
+* reset before each analysis, as in the offset bench (failures, note 35)
 alter vs0 dc = 1.13
 op
+reset
 alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
 let v0 = op1.v(s0) - op1.i(vp0) * rtot
+if (rtot < 5e3) or (rtot > 30e3)
+  echo rail_pull: FAIL: source-to-Y resistance $&rtot Ohm is not that of a conveying channel
+  quit 1
+end
 let vlow = v0 - 20u * rtot
+reset
 alter vs0 dc = $&vlow
 tran 2n 10u
 let err = abs(i(vmp) - i(vzp) + i(vp0))
@@ -70,14 +77,21 @@ let e1 = -1
 let e14 = -1
 let e2 = -1
 let e4 = -1
-let vmin = -1
+let vmin = 10
+let ipend = 1
 meas tran e1 avg err from=6u to=6.5u
 meas tran e14 avg err from=6.4u to=6.9u
 meas tran e2 avg err from=7u to=7.5u
 meas tran e4 avg err from=9u to=9.5u
 meas tran vmin min v(xdut.xcc.vcp) from=1u to=5u
-if e1 = -1 | e14 = -1 | e2 = -1 | e4 = -1 | vmin = -1
+meas tran ipend avg i(vp0) from=9u to=9.5u
+if e1 = -1 | e14 = -1 | e2 = -1 | e4 = -1 | vmin = 10 | ipend = 1
   echo rail_pull: FAIL: a measurement failed
+  quit 1
+end
+* a channel that does not convey would read no error
+if abs(ipend + 20u) > 0.4u
+  echo rail_pull: FAIL: I(PAD) $&ipend A at the end is not within 2% of -20 uA
   quit 1
 end
 let err_pct_1u = 100 * e1 / 40u
