@@ -180,7 +180,7 @@ figures name their run.
      - ``wake`` (row ``wakeup``, the bench fails a run whose READY precedes a valid Z); ``main`` (rows ``function_tt``, ``function``); block bench ``rail_pull`` (the pulls, then −20 µA), also at the crossings
      - wakeup met: 4.43 µs, READY 4.73 µs at ss (CI); function rows met (CI); rail_pull 1 µs after the release 0.05, 0.11 and 0.10 % at tt, ss and ff (schematic, commit ac68403)
    * - O5
-     - The bandwidth and the X loop's margin at 10 pF trade through the pad resistor and the diamond's damping: at ss on the extracted core, 1.8 kΩ gave 48.0° but 4.54 MHz, and 1.5 kΩ gives 45.3° and 5.04 MHz
+     - The bandwidth and the X loop's margin at 10 pF trade through the pad resistor and the diamond's damping: at ss on the extracted core, 1.8 kΩ gave 48.0° but 4.54 MHz, and 1.5 kΩ gives 45.2° and 5.05 MHz (CI)
      - high
      - pad resistor 1.5 kΩ; a lower X-port impedance at 5 MHz (more follower current, or a faster X loop with its second pole moved out) would widen both margins
      - rows ``bandwidth`` and ``x_loop_pm`` on the extracted core; crossings
