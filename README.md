@@ -33,9 +33,10 @@ connected. Y, VMID and CLK (10 MHz) come from the chip.
 
 CI made these figures: `.ci/run` on a clean clone of commit 0d297e3 with an empty HOME,
 2026-12-25, 41 min on the 8-core machine, verdict **SIGNOFF OPEN**: everything that failed
-is on the pending list. Since then only the documents changed. The run is over the
-30-minute aim: the main bench on the extracted core takes about 20 minutes a corner, and
-the planted mux fault runs it once more at tt (16 minutes of faults). The conveyor core (ccii,
+is on the pending list. Since then the documents, signoff/pending and the block bench
+rail_pull (which CI does not run) changed. The run is over the 30-minute aim: the main
+bench on the extracted core takes about 17 minutes a corner, and the planted mux fault
+runs it once more at tt (16 minutes of faults); signoff/pending lists it. The conveyor core (ccii,
 ccii_oc and bias) is simulated as extracted from its layout, capacitance only. The pad
 cells, the mux and the Z load are simulated from their schematics, and the sequencer from
 its synthesised kit-cell netlist. "Worst" is taken over the corners that the row names
