@@ -48,7 +48,7 @@ PORTS = "PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X VDD VSS"
 TRANSISTORS = f"""\
 .include {ROOT}/spice/pin_conveyor.spice
 .subckt dut {PORTS}
-xan PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conveyor_analog
+xan PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 EN0 EN1 EN2 EN3 VSS ENA X X VC VC VDD VSS pin_conveyor_analog
 .ends dut
 """
 MODEL = f"""\
@@ -58,7 +58,7 @@ pre_osdi {OSDI}
 {{card}}
 .include {ROOT}/model/channel.spice
 .subckt dut {PORTS}
-xmd PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 X VDD VSS pin_conveyor_model
+xmd PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 EN0 EN1 EN2 EN3 VSS X VDD VSS pin_conveyor_model
 .ends dut
 """
 

@@ -44,8 +44,9 @@ ven3 en3s 0 0
 ren3 en3s EN3 100
 vena enas 0 {vdd}
 rena enas ENA 100
+renl ENL 0 100
 
-xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conveyor_analog
+xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 EN0 EN1 EN2 EN3 ENL ENA X X VC VC VDD VSS pin_conveyor_analog
 
 .save v(s0) i(vp0) v(xdut.xcc.p) v(xdut.xcc.n) v(xdut.xcc.vcp) v(xdut.xcc.vcn)
 .control
