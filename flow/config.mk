@@ -27,7 +27,7 @@ export DONT_BUFFER_PORTS = 1
 
 # clock tree
 # CTS is given the CLK port's net alone, whose one sink is u_clkin, so it builds no tree:
-# u_clkin and u_cg drive their 7 and 9 sinks directly, and a CLK edge stays cheap to
+# u_clkin and u_cg drive their 7 and 10 sinks directly, and a CLK edge stays cheap to
 # simulate in the whole-macro benches. No dummy loads: they would toggle with the clock,
 # and the final report's image step stops on them.
 export CTS_ARGS = -clk_nets CLK -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}

@@ -9,7 +9,7 @@ export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 work=$root/build/flow
 results=$work/results/sky130hd/seq/base
 reports=$work/reports/sky130hd/seq/base
-ports="CLK PD SEL0 SEL1 EN0 EN1 EN2 EN3 ENA READY VDD VSS"
+ports="CLK PD SEL0 SEL1 ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2 ENS3 ENL ENA READY VDD VSS"
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       NUM_CORES="${NUM_CORES:-$(nproc)}")
 

@@ -13,10 +13,12 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # drivers and loads
-# ENA carries the conveyor's 0.5 pF wake-up boost capacitor, and each EN the gates of
-# one mux channel (about 0.13 pF), each with its route.
+# ENA carries the conveyor's 0.5 pF wake-up boost capacitor, each ENF the gates of one
+# force switch (about 0.13 pF), and each ENS and ENL the gates of a small switch that
+# carries no current, each with its route.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.15 [get_ports {EN0 EN1 EN2 EN3}]
+set_load 0.15 [get_ports {ENF0 ENF1 ENF2 ENF3}]
+set_load 0.05 [get_ports {ENS0 ENS1 ENS2 ENS3 ENL}]
 set_load 0.6 [get_ports ENA]
 set_load 0.05 [get_ports READY]
 

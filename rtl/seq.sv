@@ -1,6 +1,6 @@
 // PD is the only reset: hold it high until VDD has reached 1.62 V.
 // State codes fixed (fsm_encoding none): closed = state[1] and sel_l never change at the
-// same edge, so one input of the EN decode moves at a time; RDY (11) leaves only to BREAK
+// same edge, so one input of the pair decode moves at a time; RDY (11) leaves only to BREAK
 // (00), so READY cannot pulse on a state change.
 
 module seq #(
@@ -11,10 +11,15 @@ module seq #(
     input  logic PD,
     input  logic SEL0,
     input  logic SEL1,
-    output logic EN0,
-    output logic EN1,
-    output logic EN2,
-    output logic EN3,
+    output logic ENF0,
+    output logic ENF1,
+    output logic ENF2,
+    output logic ENF3,
+    output logic ENS0,
+    output logic ENS1,
+    output logic ENS2,
+    output logic ENS3,
+    output logic ENL,
     output logic ENA,
     output logic READY
 );
@@ -50,10 +55,11 @@ module seq #(
             sel_s <= sel_m;
         end
 
-    // gated: state, latched SEL, counter
+    // gated: state, latched SEL, counter, L
     (* fsm_encoding = "none" *) logic [1:0] state;
     logic [1:0]    sel_l;
     logic [CW-1:0] cnt;
+    logic          l_open;
 
     logic differ;
     assign differ = (sel_s != sel_l);
@@ -64,10 +70,14 @@ module seq #(
 
     always_ff @(posedge clk_run or negedge rst_n)
         if (!rst_n) begin
-            state <= BIAS;
-            sel_l <= 2'b00;
-            cnt   <= '0;
+            state  <= BIAS;
+            sel_l  <= 2'b00;
+            cnt    <= '0;
+            l_open <= 1'b0;
         end else begin
+            // L opens one edge after the pair has closed, and closes at the edge that opens it
+            l_open <= state[1] & ~differ;
+
             case (state)
                 BIAS: begin
                     if (differ) sel_l <= sel_s;
@@ -103,13 +113,19 @@ module seq #(
         end
 
     // outputs
-    logic closed;
+    // L is closed in reset, the level it keeps through BIAS, so ENL does not move when PD
+    // is released and needs no clock edge in power-down.
+    logic       closed;
+    logic [3:0] pair;
     assign closed = state[1];
-    assign ENA    = rst_n;
-    assign EN0    = closed & (sel_l == 2'd0);
-    assign EN1    = closed & (sel_l == 2'd1);
-    assign EN2    = closed & (sel_l == 2'd2);
-    assign EN3    = closed & (sel_l == 2'd3);
-    assign READY  = state[1] & state[0] & ({SEL1, SEL0} == sel_l);
+    always_comb
+        for (int n = 0; n < 4; n++) pair[n] = closed & (sel_l == n);
+
+    assign {ENF3, ENF2, ENF1, ENF0} = pair;
+    assign {ENS3, ENS2, ENS1, ENS0} = pair;
+    assign ENL   = ~l_open;
+    assign ENA   = rst_n;
+    // READY takes l_open too, so that it never rises before L opens, even at N_READY = 1.
+    assign READY = state[1] & state[0] & l_open & ({SEL1, SEL0} == sel_l);
 
 endmodule
