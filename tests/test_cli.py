@@ -20,6 +20,7 @@ GOOD = {
              "--vdd", "1.8", case("main_first_worst.dat")],
     "startup": [case("startup_ramp_slow.dat")],
     "headroom": ["--block", "xdut.xcc", case("headroom_three_points.log")],
+    "step": ["--edges", "2e-6,4e-6", "--iset", "20e-6", case("step_good.dat")],
 }
 BAD = {
     "transfer": [case("transfer_ccii_plus.dat")],
@@ -32,6 +33,7 @@ BAD = {
              "--vdd", "1.8", case("main_ccii_plus.dat")],
     "startup": [case("startup_stuck.dat")],
     "headroom": ["--block", "xdut.xzz", case("headroom_three_points.log")],
+    "step": ["--edges", "2e-6,4e-6", "--iset", "20e-6", case("step_ccii_plus.dat")],
 }
 
 

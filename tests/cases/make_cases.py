@@ -311,6 +311,31 @@ def stab_rhp_cases():
                      "ii_re": ii.real, "ii_im": ii.imag})
 
 
+# step: I(PAD) from -20 to +20 uA at 2 us and back at 4 us (2 ns edges), I(Z) a
+# first-order response of time constant tau from each edge, so that it stays out of
+# 0.5% of the step for exactly tau * ln(200) (0.5298 us at 0.1 us, 0.7948 us at 0.15 us)
+def step_record(name, tau_up=0.1 * US, tau_down=0.15 * US, gain=-1.0):
+    t = grid(6 * US, 5e-9, [2 * US, 2.002 * US, 4 * US, 4.002 * US])
+    ipad = pwl(t, [(0, -20 * UA), (2 * US, -20 * UA), (2.002 * US, 20 * UA),
+                   (4 * US, 20 * UA), (4.002 * US, -20 * UA), (6 * US, -20 * UA)])
+    iz = np.full_like(t, -gain * 20 * UA)
+    up = t >= 2 * US
+    iz[up] = gain * 20 * UA + (-2 * gain * 20 * UA) * np.exp(-(t[up] - 2 * US) / tau_up)
+    down = t >= 4 * US
+    start = iz[np.searchsorted(t, 4 * US)]
+    iz[down] = -gain * 20 * UA + (start + gain * 20 * UA) * np.exp(-(t[down] - 4 * US) / tau_down)
+    write(name, {"time": t, "iz": iz, "ipad": ipad})
+
+
+def step_cases():
+    step_record("step_good.dat")                                  # 0.5298 up, 0.7948 down
+    step_record("step_slow_up.dat", tau_up=0.15 * US, tau_down=0.1 * US)
+    step_record("step_ccii_plus.dat", gain=+1.0)
+    step_record("step_half_gain.dat", gain=-0.5)
+    step_record("step_zero_gain.dat", gain=0.0)
+    step_record("step_unsettled.dat", tau_down=0.5 * US)          # 2.65 us > 1.7 us
+
+
 def all_cases():
     startup_cases()
     wake_cases()
@@ -319,6 +344,7 @@ def all_cases():
     transfer_cases()
     offset_cases()
     stab_rhp_cases()
+    step_cases()
 
 
 if __name__ == "__main__":
