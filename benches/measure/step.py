@@ -13,6 +13,7 @@ IPAD_TOL = 0.02         # I(PAD) within 2% of its set value
 GAIN_TOL = 0.10         # step of I(Z) within 10% of minus the step of I(PAD)
 MIN_POINTS = 50
 EDGE_WINDOW = 0.1e-6   # I(PAD) at its old level just before an edge, at its new one after
+EDGE_TOL = 0.10        # loose, because the sense path's doublet moves the pad for a while
 
 
 def settle(t, iz, edge, end, after, band):
@@ -58,7 +59,7 @@ def measure(path, edges, iset):
         for start, level in ((bounds[k] - EDGE_WINDOW, levels[k - 1]),
                              (bounds[k] + EDGE_WINDOW, levels[k])):
             ip = common.window_mean(t, ipad, start, start + EDGE_WINDOW)
-            if common.fraction_error(ip, level) > IPAD_TOL:
+            if common.fraction_error(ip, level) > EDGE_TOL:
                 raise MeasureError(f"I(PAD) does not step at {bounds[k] * 1e6:.4g} us: it is "
                                    f"{ip:.4g} A from {start * 1e6:.4g} us, not {level:.4g} A")
 
