@@ -31,26 +31,39 @@ cp2 PAD2 0 2p
 vs3 s3 0 {off_level*vdd}
 rs3 s3 PAD3 10k
 cp3 PAD3 0 2p
-* enables
-ven0 en0s 0 {vdd}
-ren0 en0s EN0 100
-ven1 en1s 0 0
-ren1 en1s EN1 100
-ven2 en2s 0 0
-ren2 en2s EN2 100
-ven3 en3s 0 0
-ren3 en3s EN3 100
+* enables: pad 0's pair closed, L open
+venf0 enf0s 0 {vdd}
+renf0 enf0s ENF0 100
+vens0 ens0s 0 {vdd}
+rens0 ens0s ENS0 100
+venf1 enf1s 0 0
+renf1 enf1s ENF1 100
+vens1 ens1s 0 0
+rens1 ens1s ENS1 100
+venf2 enf2s 0 0
+renf2 enf2s ENF2 100
+vens2 ens2s 0 0
+rens2 ens2s ENS2 100
+venf3 enf3s 0 0
+renf3 enf3s ENF3 100
+vens3 ens3s 0 0
+rens3 ens3s ENS3 100
+venl enls 0 0
+renl enls ENL 100
 vena enas 0 {vdd}
 rena enas ENA 100
 
-xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conveyor_analog
+xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2 ENS3 ENL ENA XS XS VC VC
++ VDD VSS pin_conveyor_analog
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* reset before each analysis, as in the transfer bench
 alter vs0 dc = 1.13
 op
+reset
 alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
@@ -63,6 +76,7 @@ let vm20 = v0 - 20e-6 * rtot
 let vz0 = v0
 let vp20 = v0 + 20e-6 * rtot
 * m20: I(PAD) = -20 uA
+reset
 alter vs0 dc = $&op2.vm20
 ac dec 20 100 1g
 let ipad_re = real(i(vp0))
@@ -71,6 +85,7 @@ let iz_re = real(i(vmp) - i(vzp))
 let iz_im = imag(i(vmp) - i(vzp))
 wrdata ac_m20.dat iz_re iz_im ipad_re ipad_im
 * 0: I(PAD) = 0 uA
+reset
 alter vs0 dc = $&op2.vz0
 ac dec 20 100 1g
 let ipad_re = real(i(vp0))
@@ -79,6 +94,7 @@ let iz_re = real(i(vmp) - i(vzp))
 let iz_im = imag(i(vmp) - i(vzp))
 wrdata ac_0.dat iz_re iz_im ipad_re ipad_im
 * p20: I(PAD) = +20 uA
+reset
 alter vs0 dc = $&op2.vp20
 ac dec 20 100 1g
 let ipad_re = real(i(vp0))

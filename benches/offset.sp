@@ -30,19 +30,30 @@ cp2 PAD2 0 2p
 vs3 s3 0 {off_level*vdd}
 rs3 s3 PAD3 10k
 cp3 PAD3 0 2p
-* enables
-ven0 en0s 0 {vdd}
-ren0 en0s EN0 100
-ven1 en1s 0 0
-ren1 en1s EN1 100
-ven2 en2s 0 0
-ren2 en2s EN2 100
-ven3 en3s 0 0
-ren3 en3s EN3 100
+* enables: pad 0's pair closed, L open
+venf0 enf0s 0 {vdd}
+renf0 enf0s ENF0 100
+vens0 ens0s 0 {vdd}
+rens0 ens0s ENS0 100
+venf1 enf1s 0 0
+renf1 enf1s ENF1 100
+vens1 ens1s 0 0
+rens1 ens1s ENS1 100
+venf2 enf2s 0 0
+renf2 enf2s ENF2 100
+vens2 ens2s 0 0
+rens2 ens2s ENS2 100
+venf3 enf3s 0 0
+renf3 enf3s ENF3 100
+vens3 ens3s 0 0
+rens3 ens3s ENS3 100
+venl enls 0 0
+renl enls ENL 100
 vena enas 0 {vdd}
 rena enas ENA 100
 
-xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA X X VC VC VDD VSS pin_conveyor_analog
+xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2 ENS3 ENL ENA XS XS VC VC
++ VDD VSS pin_conveyor_analog
 
 .control
 set num_threads=1

@@ -17,12 +17,13 @@ def gain_err(gain, spikes):
 
 def test_record_a(run):
     f = passes(run("transfer", case("transfer_a.dat")))
-    assert list(f) == ["inl_pct", "vxy_mv", "vpad_mv", "rx_ohm", "gain_err_pct",
-                       "vz_min", "vz_max"]
+    assert list(f) == ["inl_pct", "vxy_mv", "vpad_mv", "rx_ohm", "rx_pad_ohm",
+                       "gain_err_pct", "vz_min", "vz_max"]
     assert f["inl_pct"] == pytest.approx(0.3, rel=1e-4)
     assert f["vxy_mv"] == pytest.approx(0.7, rel=1e-4)     # negative, at -20 uA
     assert f["vpad_mv"] == pytest.approx(10.0, rel=1e-4)
     assert f["rx_ohm"] == pytest.approx(0.6e-3 / 20e-6, rel=1e-4)   # 30 Ohm
+    assert f["rx_pad_ohm"] == pytest.approx(500.0, rel=1e-4)
     assert f["gain_err_pct"] == pytest.approx(
         gain_err(-1.003, [(-13, 0.12), (7, -0.08)]), rel=1e-4)
     assert f["vz_min"] == pytest.approx(0.9 - 15e3 * 20.06e-6, rel=1e-5)
@@ -36,6 +37,7 @@ def test_record_b(run):
     assert f["vxy_mv"] == pytest.approx(0.9, rel=1e-4)     # positive, at +20 uA
     assert f["vpad_mv"] == pytest.approx(6.0, rel=1e-4)
     assert f["rx_ohm"] == pytest.approx(0.8e-3 / 20e-6, rel=1e-4)   # 40 Ohm
+    assert f["rx_pad_ohm"] == pytest.approx(300.0, rel=1e-4)
     assert f["gain_err_pct"] == pytest.approx(
         gain_err(-1.003, [(-13, 0.06), (7, -0.14)]), rel=1e-4)
 
@@ -62,6 +64,24 @@ def test_rx_sign(run, tmp_path):
         return out
     f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirror)))
     assert f["rx_ohm"] == pytest.approx(-30.0, rel=1e-4)
+    assert f["rx_pad_ohm"] == pytest.approx(500.0, rel=1e-4)
+
+
+def test_rx_pad_sign(run, tmp_path):
+    # V(PAD) falling as current enters reads as a negative resistance, and the slope is
+    # taken from V(PAD), not from V(XS)
+    def mirror(lines):
+        names = lines[0].split()
+        kp, ky = names.index("vpad"), names.index("vy")
+        out = [lines[0]]
+        for ln in lines[1:]:
+            f = ln.split()
+            f[kp] = repr(2 * float(f[ky]) - float(f[kp]))
+            out.append(" ".join(f))
+        return out
+    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirror)))
+    assert f["rx_pad_ohm"] == pytest.approx(-500.0, rel=1e-4)
+    assert f["rx_ohm"] == pytest.approx(30.0, rel=1e-4)
 
 
 def test_default_file(run, tmp_path):

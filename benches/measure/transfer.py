@@ -8,7 +8,7 @@ after the sweep scale (first column, any name), these columns:
     iset   set current of the bench source (A)
     ipad   I(PAD): current from the bench source into the selected pad (A)
     iz     I(Z): current into the conveyor's Z terminal (A)
-    vx     V(X), the conveyor's X node (V)
+    vx     V(XS), the conveyor's sense input, which its X loop holds at Y (V)
     vy     V(Y), the conveyor's Y node (V)
     vpad   V(PAD), the selected pad (V)
     vz     V(Z) (V)
@@ -26,8 +26,11 @@ Figures:
                   through the first and last points of I(Z) against I(PAD)
     vxy_mv        largest |V(X) - V(Y)| in mV
     vpad_mv       largest |V(PAD) - V(Y)| in mV
-    rx_ohm        least-squares slope of V(X) against I(PAD) in Ohm, the X port's
-                  resistance (signed: negative if V(X) falls as current enters)
+    rx_ohm        least-squares slope of V(XS) against I(PAD) in Ohm, the X port's
+                  resistance at the conveyor (signed: negative if V(XS) falls as
+                  current enters)
+    rx_pad_ohm    least-squares slope of V(PAD) against I(PAD) in Ohm, the X port's
+                  resistance seen at the pad (signed as rx_ohm)
     gain_err_pct  |least-squares slope + 1| * 100
     vz_min        lowest V(Z) (V)
     vz_max        highest V(Z) (V)
@@ -84,6 +87,7 @@ def measure(path):
         ("vxy_mv", float(np.max(np.abs(t["vx"] - t["vy"]))) * 1e3),
         ("vpad_mv", float(np.max(np.abs(t["vpad"] - t["vy"]))) * 1e3),
         ("rx_ohm", float(np.polyfit(ipad, t["vx"], 1)[0])),
+        ("rx_pad_ohm", float(np.polyfit(ipad, t["vpad"], 1)[0])),
         ("gain_err_pct", abs(slope + 1.0) * 100.0),
         ("vz_min", float(np.min(t["vz"]))),
         ("vz_max", float(np.max(t["vz"]))),
