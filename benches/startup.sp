@@ -1,4 +1,4 @@
-startup -- bias start-up of pin_conveyor: a slow supply ramp and ENA rising
+startup -- bias start-up of pin_conveyor: ENA raised after a slow supply ramp, and a power-down release
 * The loads are the consumers' devices: on IBCC the conveyor's reference diode (W=8 L=4)
 * with the current read in series, 320 um^2 of mirror gates at L = 4 and its pull-down,
 * and on IBOC the offset amplifier's diode (W=2 L=2), about 10 um^2 of gate and its
@@ -13,10 +13,15 @@ Vsup vsup 0 PWL(0 0 1u 0 11u {vdd})
 Rsup vsup vdd 1
 Vdb vdd vddb 0
 
-* ENA and its inverse (what the consumers' local inverters make), 100 Ohm each
-Vena enas 0 PWL(0 0 1u 0 11u {vdd} 20u {vdd} 20.002u 0 25u 0 25.002u {vdd})
+* ENA and its inverse (what the consumers' local inverters make), 100 Ohm each, both
+* swinging to VDD. ENA is low through the ramp: PD is held until VDD has reached 1.62 V
+* (or its final value, if that is lower), and the sequencer raises ENA at the second CLK
+* edge after PD falls, at the earliest 100 ns later. Then a power-down and its release.
+.param tvdd = {1u + 10u*min(1.62/vdd, 0.999)}
+Vctl ctl 0 PWL(0 0 {tvdd + 100n} 0 {tvdd + 102n} 1 20u 1 20.002u 0 25u 0 25.002u 1)
+Bena enas 0 V = v(vdd) * v(ctl)
 Rena enas ena 100
-Venb enbs 0 PWL(0 0 20u 0 20.002u {vdd} 25u {vdd} 25.002u 0)
+Benb enbs 0 V = v(vdd) * (1 - v(ctl))
 Renb enbs enb 100
 
 * device under test

@@ -16,7 +16,8 @@ def test_largest_error_first(run):
     f = passes(run("main", *ARGS, case("main_first_worst.dat")))
     assert f["err_pct"] == pytest.approx(0.75, rel=1e-3)
     assert f["t_ready_us"] == pytest.approx(5.001, abs=1e-3)
-    assert list(f) == ["err_pct", "t_ready_us"]
+    assert f["connect_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert list(f) == ["err_pct", "t_ready_us", "connect_ua"]
 
 
 def test_largest_error_last_and_negative(run):
@@ -44,7 +45,39 @@ def test_default_file(run, tmp_path):
     assert f["err_pct"] == pytest.approx(0.9, rel=1e-3)
 
 
+SEL = ["--sel-change", "14.5e-6"]
+
+
+def test_sel_change_and_larger_spike_last(run):
+    f = passes(run("main", *ARGS, *SEL, case("main_reselect.dat")))
+    assert f["t_sel_ready_us"] == pytest.approx(1.301, abs=1e-3)
+    assert f["connect_ua"] == pytest.approx(35.0, rel=1e-3)
+    assert f["err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert list(f) == ["err_pct", "t_ready_us", "t_sel_ready_us", "connect_ua"]
+
+
+def test_larger_spike_first(run):
+    f = passes(run("main", *ARGS, *SEL, case("main_reselect_first.dat")))
+    assert f["connect_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_ready_not_back_after_sel_change(run):
+    fails(run("main", *ARGS, *SEL, case("main_no_return.dat")),
+          "does not rise again")
+
+
+def test_ready_not_dropped_at_sel_change(run):
+    # no SEL change in the record: READY stays high past 14.5 us
+    fails(run("main", *ARGS, *SEL, case("main_first_worst.dat")), "does not fall")
+
+
+def test_sel_change_outside_record(run):
+    fails(run("main", *ARGS, "--sel-change", "31e-6", case("main_reselect.dat")),
+          "outside the record")
+
+
 @pytest.mark.parametrize("name,words", [
+    ("main_no_connect.dat", ["never closes"]),
     ("main_zero_gain.dat", ["does not convey"]),
     ("main_ccii_plus.dat", ["does not convey"]),
     ("main_half_gain.dat", ["does not convey"]),
@@ -98,7 +131,7 @@ def test_missing_file(run, tmp_path):
     fails(run("main", *ARGS, str(tmp_path / "main.dat")), "no such file")
 
 
-@pytest.mark.parametrize("col", ["iz", "ipad", "ready"])
+@pytest.mark.parametrize("col", ["iz", "ipad", "ready", "enf"])
 def test_missing_column(run, tmp_path, col):
     path = mutate(tmp_path, "main_first_worst.dat", lambda ls: drop_column(ls, col))
     fails(run("main", *ARGS, path), "missing column", col)

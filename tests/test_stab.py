@@ -264,3 +264,41 @@ def test_plain_loop_with_rhp_poles_claimed_fails(run):
 def test_negative_rhp_poles_is_refused(run):
     fails(run("stab", "--loop", "x", "--rhp-poles", "-2",
               case("stab_one_pole.dat")), "negative")
+
+
+def _rhp_low_margin(par):
+    """|T| in dB where the phase passes +180 deg, on a fine grid."""
+    f = np.logspace(0, 10, 400001)
+    t = make_cases.rhp_loop_gain(f, *par)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    k = np.nonzero((ph[:-1] < 180) & (ph[1:] >= 180))[0]
+    assert len(k) == 1 and abs(t[k[0]]) > 1
+    return 20 * math.log10(abs(t[k[0]]))
+
+
+def test_rhp_low_side_gain_margin(run):
+    figs = passes(run("stab", "--loop", "x", "--rhp-poles", "2",
+                      case("nyquist_rhp_stable.dat")))
+    want = _rhp_low_margin(make_cases.STAB_RHP["nyquist_rhp_stable.dat"])
+    assert 25 < want < 35
+    assert figs["x_gm_low_db"] == pytest.approx(want, abs=0.05)
+    assert list(figs) == ["x_pm_deg", "x_ugf_mhz", "x_t0_db", "x_gm_low_db"]
+
+
+@pytest.mark.parametrize("order", [
+    ["nyquist_rhp_stable.dat", "nyquist_rhp_stable_low.dat"],
+    ["nyquist_rhp_stable_low.dat", "nyquist_rhp_stable.dat"],
+])
+def test_rhp_least_gain_margin_in_every_order(run, order):
+    res = run("stab", "--loop", "oc", "--rhp-poles", "2", *[case(n) for n in order])
+    figs = passes(res)
+    high = _rhp_low_margin(make_cases.STAB_RHP["nyquist_rhp_stable.dat"])
+    low = _rhp_low_margin(make_cases.STAB_RHP["nyquist_rhp_stable_low.dat"])
+    assert high - low == pytest.approx(20 * math.log10(3), abs=0.01)
+    assert figs["oc_gm_low_db"] == pytest.approx(low, abs=0.05)
+    assert f"low-side gain margin in {case('nyquist_rhp_stable_low.dat')}" in res.err
+
+
+def test_plain_loop_has_no_low_side_margin(run):
+    figs = passes(run("stab", "--loop", "x", case("stab_one_pole.dat")))
+    assert "x_gm_low_db" not in figs

@@ -7,16 +7,17 @@ from conftest import case, drop_column, fails, garble, mutate, passes
 
 def test_ramp_case_slower(run):
     f = passes(run("startup", case("startup_ramp_slow.dat")))
-    assert f["t_ramp_us"] == pytest.approx(0.95, abs=0.002)
+    # timed from VDD reaching 1.62 V, ENA's delay included
+    assert f["t_ramp_us"] == pytest.approx(1.051, abs=0.002)
     assert f["t_pd_us"] == pytest.approx(0.475, abs=0.002)
-    assert f["t_start_us"] == pytest.approx(0.95, abs=0.002)
+    assert f["t_start_us"] == pytest.approx(1.051, abs=0.002)
     assert f["ib_final_ua"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_release_case_slower(run):
     # the worst is the other case here: max() in both orders
     f = passes(run("startup", case("startup_pd_slow.dat")))
-    assert f["t_ramp_us"] == pytest.approx(0.38, abs=0.002)
+    assert f["t_ramp_us"] == pytest.approx(0.481, abs=0.002)
     assert f["t_pd_us"] == pytest.approx(1.14, abs=0.002)
     assert f["t_start_us"] == pytest.approx(1.14, abs=0.002)
 
@@ -54,6 +55,26 @@ def test_running_currents_differ(run):
 
 def test_unsettled(run):
     fails(run("startup", case("startup_ripple.dat")), "unsettled")
+
+
+def test_ena_raised_with_vdd_fails(run):
+    fails(run("startup", case("startup_ena_with_vdd.dat")), "ENA is high",
+          "before VDD reaches")
+
+
+def test_ena_never_raised(run, tmp_path):
+    # ENA held at 0 after the ramp: no case to time
+    def low(ls):
+        names = ls[0].split()
+        k = names.index("ena")
+        out = [ls[0]]
+        for ln in ls[1:]:
+            f = ln.split()
+            f[k] = "0"
+            out.append(" ".join(f))
+        return out
+    fails(run("startup", mutate(tmp_path, "startup_ramp_slow.dat", low)),
+          "ENA never rises above 0 V")
 
 
 def test_no_release(run):

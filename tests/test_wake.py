@@ -96,3 +96,42 @@ def test_short_line(run, tmp_path):
         ls[40] = " ".join(ls[40].split()[:-1])
         return ls
     fails(run("wake", *ARGS, mutate(tmp_path, "wake_good.dat", short)), "fields")
+
+
+def test_negative_current(run):
+    args = ["--t0", "2e-6", "--iset=-20e-6", "--vdd", "1.8"]
+    f = passes(run("wake", *args, case("wake_neg.dat")))
+    assert f["t_wake_us"] == pytest.approx(2.1, abs=0.002)
+    assert f["t_ready_us"] == pytest.approx(3.001, abs=0.002)
+    # the +20 uA set value against a -20 uA record
+    fails(run("wake", *ARGS, case("wake_neg.dat")), "off ISET")
+
+
+def test_both_clock_ends(run):
+    f = passes(run("wake", *ARGS, "--both-ends", case("wake_ends.dat")))
+    assert f["t_wake_us"] == pytest.approx(2.1, abs=0.002)
+    assert f["t_ready_us"] == pytest.approx(3.001, abs=0.002)
+    assert f["t_wake_fast_us"] == pytest.approx(2.1, abs=0.002)
+    assert f["t_ready_fast_us"] == pytest.approx(2.501, abs=0.002)
+    assert list(f) == ["t_wake_us", "t_ready_us", "t_wake_fast_us",
+                       "t_ready_fast_us"]
+
+
+def test_ready_early_at_the_fast_end_fails(run):
+    fails(run("wake", *ARGS, "--both-ends", case("wake_late.dat")),
+          "fast clock", "before Z is valid")
+    # the slow record alone passes
+    passes(run("wake", *ARGS, case("wake_late.dat")))
+
+
+def test_ready_early_at_the_slow_end_fails(run, tmp_path):
+    shutil.copy(case("wake_ready_early.dat"), tmp_path / "wake.dat")
+    shutil.copy(case("wake_ends_fast.dat"), tmp_path / "wake_fast.dat")
+    fails(run("wake", *ARGS, "--both-ends", signoff_dir=tmp_path),
+          "slow clock", "before Z is valid")
+
+
+def test_fast_record_missing(run, tmp_path):
+    shutil.copy(case("wake_good.dat"), tmp_path / "wake.dat")
+    fails(run("wake", *ARGS, "--both-ends", signoff_dir=tmp_path),
+          "fast clock", "no such file")

@@ -45,9 +45,11 @@ let vxm = v0 - 20e-6 * rx
 let vxp = v0 + 20e-6 * rx
 
 * Z window at each X current, 0.48 to 1.16 V: the slope of I(Z) over it, and I(Z) at 0.82 V
+* The resistance keeps its sign (current into Z rising with V(Z) is positive), so that an
+* output that turns negative fails the row's minimum.
 alter VXS dc = $&vxm
 dc VZ 0.48 1.16 0.02
-let r = (v(zs)[34] - v(zs)[0]) / abs(i(vzp)[34] - i(vzp)[0])
+let r = (v(zs)[34] - v(zs)[0]) / (i(vzp)[34] - i(vzp)[0])
 set rm = "$&r"
 let i = i(vzp)[17]
 set izm = "$&i"
@@ -55,7 +57,7 @@ let i = i(vxp)[17]
 set ixm = "$&i"
 alter VXS dc = $&op2.v0
 dc VZ 0.48 1.16 0.02
-let r = (v(zs)[34] - v(zs)[0]) / abs(i(vzp)[34] - i(vzp)[0])
+let r = (v(zs)[34] - v(zs)[0]) / (i(vzp)[34] - i(vzp)[0])
 set r0 = "$&r"
 alter VXS dc = $&op2.vxp
 dc VZ 0.48 1.16 0.02
@@ -63,7 +65,7 @@ if length(v(zs)) <> 35
   echo ccii_block: FAIL: the Z sweep gave $&length(v(zs)) points, not 35
   quit 1
 end
-let r = (v(zs)[34] - v(zs)[0]) / abs(i(vzp)[34] - i(vzp)[0])
+let r = (v(zs)[34] - v(zs)[0]) / (i(vzp)[34] - i(vzp)[0])
 set rp = "$&r"
 
 * the conveyor must convey: I(Z) = -I(X) within 10%

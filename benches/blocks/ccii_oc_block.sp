@@ -1,5 +1,7 @@
 ccii_oc block bench: own supply current, and the DC gain from VB to VC
 .param vdd = 1.8 vcm = 0.9
+.csparam vc_lo = 0.7
+.csparam vc_hi = 1.3
 .include $ROOT/spice/bias.spice
 .option method=gear
 
@@ -47,18 +49,23 @@ let idd_ua = m_on*1e6
 let idd_off_na = m_off*1e9
 print idd_ua idd_off_na
 
+* The gain is the least over the points with VC between vc_lo and vc_hi, the range that
+* VC takes in the conveyor at every corner, where the loop needs it.
 dc VDIF -0.03 0.03 0.0002
 let gain = -deriv(v(VC))
-let gain_max = vecmax(gain)
+let inside = (v(VC) ge vc_lo) and (v(VC) le vc_hi)
+let points = mean(inside) * length(inside)
+let gain_in = gain * inside + 1e9 * (1 - inside)
+let gain_min = vecmin(gain_in)
 let vc_high = v(VC)[0]
 let vc_low = v(VC)[length(v(VC)) - 1]
-print vc_high vc_low
+print vc_high vc_low points
 * a dead or railed amplifier neither swings VC nor gains
-if vc_high - vc_low < 0.3 | gain_max < 10
-  echo ERROR: VC does not follow VA - VB
+if vc_high - vc_low < 0.3 | points < 3 | gain_min < 1
+  echo ERROR: VC does not follow VA - VB over its range
   quit 1
 end
-let gain_db = 20*log10(gain_max)
+let gain_db = 20*log10(gain_min)
 print gain_db
 quit 0
 .endc

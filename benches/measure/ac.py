@@ -1,34 +1,3 @@
-"""ac: current-transfer bandwidth and peaking of the channel, I(Z)/I(PAD).
-
-Usage: python3 benches/measure/ac.py [FILE...]   (default $SIGNOFF_DIR/ac_*.dat)
-
-One AC sweep a file, one file a DC input current (-20, 0, +20 uA), 10 pF on the
-pad and the source's 10 kOhm.  After the scale (first column, frequency in Hz,
-rising) the deck writes, as real and imaginary parts (`let iz_re =
-real(...)`: ngspice names both parts of a complex vector alike):
-
-    iz_re iz_im      I(Z): current into the conveyor's Z terminal (A)
-    ipad_re ipad_im  I(PAD): current through the source's 10 kOhm into the pad (A)
-
-Every current is taken flowing into the pin or terminal, so an ideal CCII-
-gives h = I(Z)/I(PAD) = -1.
-
-Per file the point nearest 1 kHz (which must lie within 0.8 to 1.25 kHz) must
-have |h| within 10% of 1 and phase within 10 degrees of 180; otherwise the
-channel does not convey (dead, halved, or CCII+) and the run fails, printing
-no figure.  The bandwidth is the lowest frequency above that point where |h|
-falls 3 dB below |h(1 kHz)|, interpolated linearly in dB against log f; the
-run fails if |h| does not fall that far within the sweep.  The peak is the
-highest |h| of the sweep over |h(1 kHz)|, in dB (0 or more).
-
-Figures:
-    bw_mhz   lowest bandwidth over the files, MHz
-    peak_db  highest peak over the files, dB
-    h1k      |h| at 1 kHz of the file with the lowest bandwidth
-The file with the lowest bandwidth is named on stderr ("ac: worst bandwidth
-in FILE"); stdout carries the figures only.
-"""
-
 import glob
 import math
 import os
@@ -113,7 +82,7 @@ def measure(paths):
 def main(argv=None):
     def go():
         p = common._Parser(prog=f"{NAME}.py",
-                           description=__doc__.strip().splitlines()[0])
+                           description=NAME)
         p.add_argument("files", nargs="*", metavar="FILE",
                        help="AC tables (default $SIGNOFF_DIR/ac_*.dat)")
         args = p.parse_args(argv)

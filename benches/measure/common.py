@@ -1,18 +1,3 @@
-"""Shared reading and failing for the bench measurement scripts.
-
-The benches are plain ngspice decks that write their results with `wrdata`
-after `set wr_singlescale` and `set wr_vecnames`: one header line of column
-names, then one row of numbers a point, the first column being the analysis
-scale (v-sweep, i-sweep, time, frequency).  Complex results are written as two
-real columns NAME_re and NAME_im.  All quantities are in SI units.
-
-A script prints its figures on stdout as `name = number`, one a line, and only
-when every check has passed.  Any failure (missing file, missing column, a line
-that does not parse, NaN, too few points, a channel that does not convey, a
-figure that cannot be found) prints one line on stderr, no figure at all, and
-exits with status 1: a check that cannot run is a failure, never a pass.
-"""
-
 import argparse
 import math
 import os
@@ -38,10 +23,9 @@ class _Parser(argparse.ArgumentParser):
         raise MeasureError(f"bad arguments: {message}")
 
 
-def parser(name, doc):
+def parser(name):
     """An argument parser with the optional FILE every script takes."""
-    summary = (doc or "").strip().splitlines()[0] if doc else name
-    p = _Parser(prog=f"{name}.py", description=summary)
+    p = _Parser(prog=f"{name}.py", description=name)
     p.add_argument("file", nargs="?", metavar="FILE",
                    help=f"wrdata table (default $SIGNOFF_DIR/{name}.dat)")
     return p

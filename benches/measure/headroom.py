@@ -1,35 +1,3 @@
-"""headroom: least Vds - Vdsat of the signal-path devices of some blocks.
-
-Usage: python3 benches/measure/headroom.py [LOG] --block PATH [--block PATH ...]
-       [--off-current A]   (LOG default $SIGNOFF_DIR/run.log)
-
-The log is the headroom bench's (benches/headroom.sp): points that begin with
-`R3POINT LABEL`, read as benches/measure/r3.py reads them, each with one line
-`CONVEY iset=A ipad=B iz=C` of the channel's currents (A).
-
-A device belongs to block PATH (an instance path such as xdut.xcc) when its
-name, as show prints it, begins with `m.PATH.`; devices of other blocks are not
-judged.  Within the blocks every device is classified by its drain current
-alone, so that the rule holds on an extracted netlist, whose devices are
-renumbered:
-    left out   |Id| < OFF (default 100 nA) at every point: a switch or pull-off
-               held open, an idle enable inverter, a clamp that does not act;
-    judged     |Id| >= OFF at every point: margin = vds - vdsat, vds as show
-               gives it (positive in forward operation for both types, so a
-               device run backwards reads a negative margin);
-    neither    on at some points and off at others: the run fails.
-The default OFF lies between the leakage of an open minimum-length switch
-(tens of nA at ff 85 C) and the least current of a conducting device of the
-conveyor (about 0.4 uA, ss -40 C).
-
-Figures: margin_mv (least margin of the judged devices over the points),
-devices (judged), left_out.  stderr names every device left out, and the
-judged devices least first.  The run fails on anything r3.py fails on, on a
-point without one CONVEY line, on a channel that does not convey (I(PAD) off
-its set value by more than 2% of 20 uA, or a gain from the two outer points
-not within 10% of -1), on a block with no device, and on no judged device.
-"""
-
 import sys
 
 import common
@@ -126,7 +94,7 @@ def classify(points, blocks, off_current):
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, __doc__)
+        p = common.parser(NAME)
         p.add_argument("--block", action="append", required=True,
                        help="instance path of a block to judge, e.g. xdut.xcc")
         p.add_argument("--off-current", type=float, default=100e-9,

@@ -1,35 +1,3 @@
-"""main: the whole macro's function after READY, at settled input steps.
-
-Usage: python3 benches/measure/main.py --windows "T1:T2:ISET,..." --vdd V [FILE]
-       (default $SIGNOFF_DIR/main.dat)
-
-The main bench powers the macro up, releases power-down, waits for READY,
-overloads the pad, then steps I(PAD) through -20, -10, 0, +10, +20 uA and
-changes SEL while ready.  Each window T1:T2:ISET (seconds, seconds, amperes)
-names a settled stretch of one step and its set current.  After the scale
-(first column, time) the deck writes:
-
-    iz     I(Z): current into the conveyor's Z terminal (A)
-    ipad   I(PAD): current from the bench source into the selected pad (A)
-    ready  READY (V); high is above vdd/2, vdd being --vdd
-
-Every current is taken flowing into the pin or terminal; an ideal CCII- gives
-I(Z) = -I(PAD).  Means are time-weighted over each window; the error is taken
-at every point of it, so a channel that rings about the right mean fails.
-
-The run fails, printing no figure, if READY never rises, if READY is not high
-at every point of a window, if a window's mean I(PAD) is more than 2% off its
-ISET (for ISET = 0: more than 2% of 20 uA from 0), if there are fewer than
-three windows of distinct ISET, or if the least-squares slope of the windows'
-mean I(Z) against their mean I(PAD) is not within 10% of -1 (a dead, halved
-or sign-flipped channel fails here).
-
-Figures:
-    err_pct     largest settled |iz + ipad| / 40 uA * 100: the largest over the
-                points of every window
-    t_ready_us  first time READY rises through vdd/2, from t = 0
-"""
-
 import sys
 
 import numpy as np
@@ -38,13 +6,14 @@ import common
 from common import MeasureError
 
 NAME = "main"
-COLUMNS = ["iz", "ipad", "ready"]
+COLUMNS = ["iz", "ipad", "ready", "enf"]
 FULL_SCALE = 40e-6      # A, -20 to +20 uA
 ZERO_REF = 20e-6        # A: at ISET = 0, I(PAD) within 2% of this from 0
 IPAD_TOL = 0.02
 GAIN_TOL = 0.10
 MIN_LEVELS = 3          # windows of distinct ISET for the slope
 MIN_POINTS = 20
+CONNECT_SPAN = 200e-9  # s: the pad current read after each switch closing
 
 
 def parse_windows(text):
@@ -66,7 +35,45 @@ def parse_windows(text):
     return windows
 
 
-def measure(path, windows, vdd):
+def rises(t, y, level, after=None):
+    """Times at which y rises through level, interpolated."""
+    k = np.nonzero((y[:-1] <= level) & (y[1:] > level))[0]
+    times = t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k])
+    return [float(x) for x in times if after is None or x > after]
+
+
+def connect_spike(t, ipad, enf, half):
+    """Largest |I(PAD)| in the CONNECT_SPAN after each rise of the selected
+    pad's switch enable."""
+    connects = rises(t, enf, half)
+    if not connects:
+        raise MeasureError("the selected pad's switch never closes (enf never "
+                           "rises)")
+    worst = 0.0
+    for tc in connects:
+        if tc + CONNECT_SPAN > t[-1]:
+            raise MeasureError(f"the record ends within {CONNECT_SPAN * 1e9:.0f}"
+                               f" ns of the connect at {tc:.6g} s")
+        sel = (t >= tc) & (t <= tc + CONNECT_SPAN)
+        worst = max(worst, float(np.max(np.abs(ipad[sel]))))
+    return worst
+
+
+def reselect(t, ready, half, t_sel):
+    """Time from the SEL change to READY's return; READY must fall first."""
+    if not t[0] < t_sel < t[-1]:
+        raise MeasureError(f"--sel-change {t_sel:.6g} s is outside the record")
+    after = np.nonzero(t > t_sel)[0]
+    low = after[ready[after] <= half]
+    if low.size == 0:
+        raise MeasureError("READY does not fall after the SEL change")
+    back = rises(t, ready, half, after=t[low[0]])
+    if not back:
+        raise MeasureError("READY does not rise again after the SEL change")
+    return back[0] - t_sel
+
+
+def measure(path, windows, vdd, t_sel=None):
     if vdd <= 0:
         raise MeasureError(f"--vdd {vdd:.4g} V is not a supply value")
     tab = common.read_table(path, COLUMNS, min_points=MIN_POINTS)
@@ -74,12 +81,14 @@ def measure(path, windows, vdd):
     t, iz, ipad, ready = tab.scale, tab["iz"], tab["ipad"], tab["ready"]
     half = 0.5 * vdd
 
-    ups = np.nonzero((ready[:-1] <= half) & (ready[1:] > half))[0]
-    if ups.size == 0:
+    ups = rises(t, ready, half)
+    if not ups:
         raise MeasureError("READY never rises")
-    j = int(ups[0])
-    t_ready = float(t[j] + (half - ready[j]) / (ready[j + 1] - ready[j])
-                    * (t[j + 1] - t[j]))
+    t_ready = ups[0]
+    figures = []
+    if t_sel is not None:
+        figures.append(("t_sel_ready_us", reselect(t, ready, half, t_sel) * 1e6))
+    figures.append(("connect_ua", connect_spike(t, ipad, tab["enf"], half) * 1e6))
 
     means_iz, means_ipad, errs = [], [], []
     for t1, t2, iset in windows:
@@ -113,19 +122,23 @@ def measure(path, windows, vdd):
         raise MeasureError(f"channel does not convey: gain of the windows' "
                            f"mean I(Z) against I(PAD) is {slope:.4g}, not "
                            "within 10% of -1")
-    return [("err_pct", max(errs)), ("t_ready_us", t_ready * 1e6)]
+    return [("err_pct", max(errs)), ("t_ready_us", t_ready * 1e6)] + figures
 
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, __doc__)
+        p = common.parser(NAME)
         p.add_argument("--windows", required=True,
                        help='settled windows "T1:T2:ISET,..." (s, s, A)')
         p.add_argument("--vdd", type=float, required=True,
                        help="supply value, V (READY high above vdd/2)")
+        p.add_argument("--sel-change", type=float, default=None,
+                       help="time of the SEL change, s: READY must fall after "
+                            "it and rise again")
         args = p.parse_args(argv)
         windows = parse_windows(args.windows)
-        return measure(common.data_path(NAME, args.file), windows, args.vdd)
+        return measure(common.data_path(NAME, args.file), windows, args.vdd,
+                       args.sel_change)
     return common.run(NAME, go)
 
 

@@ -1,37 +1,3 @@
-"""noise: output noise of I(Z) at zero input, from ngspice's .noise.
-
-Usage: python3 benches/measure/noise.py --temp T [--band F1:F2] [--spot F] [FILE]
-       (default $SIGNOFF_DIR/noise.dat)
-
-The deck (benches/blocks/noise.sp) writes, after the scale (first column,
-frequency in Hz, rising):
-
-    vn               noise density of V(Z) - V(VMID) (V/sqrt(Hz))
-    gn               onoise over inoise of the .noise run: |gain| from the pad
-                     source to V(Z) - V(VMID)
-    vn_zl            the Z load resistor's thermal share of vn (V/sqrt(Hz))
-    vn_rpad          pad 0's series resistor's thermal share of vn (V/sqrt(Hz))
-    rpad             that resistor's value from the operating point (Ohm)
-    h_re h_im        I(Z)/I(PAD) from the AC run driven at the pad source
-    hv_re hv_im      (V(Z) - V(VMID)) / V(source) from the same run
-    zt_re zt_im      (V(Z) - V(VMID)) / I, I a current into Z (Ohm)
-
-I(Z) noise density: in = vn / |zt|.  The run fails, printing no figure, unless
-the channel conveys (|h| within 10% of 1 and its phase within 10 deg of 180 at
-the point nearest 1 kHz), gn agrees with |hv| within 1% over the band (both
-analyses at one operating point), and both resistors make their thermal noise
-within 5%: vn_zl^2 = 4kT |zt| and vn_rpad^2 = 4kT rpad |hv|^2 at the spot
-frequency, T being --temp in degrees C.
-
-Figures:
-    in_spot_pa     I(Z) noise density at the spot frequency (default 10 kHz),
-                   pA/sqrt(Hz), interpolated in log-log
-    in_rms_na      I(Z) noise integrated over the band (default 1 kHz to
-                   1 MHz), nA rms; each interval is integrated as a power law
-    rz_kohm        |zt| at the point nearest 1 kHz, kOhm
-    zload_pct      the Z load's share of the noise power at the spot, %
-"""
-
 import math
 import sys
 
@@ -158,7 +124,7 @@ def _band(text):
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, __doc__)
+        p = common.parser(NAME)
         p.add_argument("--temp", type=float, required=True,
                        help="circuit temperature, degrees C")
         p.add_argument("--band", type=_band, default=(1e3, 1e6),

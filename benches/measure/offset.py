@@ -1,25 +1,3 @@
-"""offset: output offset current of the channel, I(Z) + I(PAD) at zero input.
-
-Usage: python3 benches/measure/offset.py [FILE]   (default $SIGNOFF_DIR/offset.dat)
-
-The deck writes exactly three points, in this order of set current:
-iset = 0, +20 uA, -20 uA; after the scale (first column, any name):
-
-    iset   set current of the bench source (A)
-    ipad   I(PAD): current from the bench source into the selected pad (A)
-    iz     I(Z): current into the conveyor's Z terminal (A)
-
-Every current is taken flowing into the pin or terminal; an ideal CCII- gives
-I(Z) = -I(PAD).
-
-The two outer points show that the channel conveys: I(PAD) within 2% of its
-set value at each, and the gain (iz(+) - iz(-)) / (ipad(+) - ipad(-)) within
-10% of -1.  Otherwise the run fails and prints no figure.
-
-Figure:
-    iz_na   I(Z) + I(PAD) at the zero point, in nA, signed
-"""
-
 import sys
 
 import common
@@ -59,7 +37,7 @@ def measure(path):
 
 def main(argv=None):
     def go():
-        args = common.parser(NAME, __doc__).parse_args(argv)
+        args = common.parser(NAME).parse_args(argv)
         return measure(common.data_path(NAME, args.file))
     return common.run(NAME, go)
 

@@ -1,25 +1,3 @@
-"""r3: headroom of every MOSFET at the R3 operating points, from the r3_op bench's log.
-
-Usage: python3 benches/measure/r3.py [LOG]   (default $SIGNOFF_DIR/run.log)
-
-The deck (benches/blocks/r3_op.sp) prints, for each operating point, a line
-`R3POINT LABEL` and then ngspice's `show m : id vgs vds vdsat` tables: blocks of
-lines whose first word is `device` (the instance names) and then one line per
-parameter (`id`, `vgs`, `vds`, `vdsat`) with a number per device.
-
-For each device seen at every point the script finds the least |vds| - vdsat
-over the points and writes, least first, one line a device on stderr (stdout
-carries the figures only):
-    r3: DEVICE  margin M mV  at LABEL  Id I uA
-and prints the figures
-    points = N        the number of operating points read
-    devices = N       the number of devices read
-It fails (status 1, one line on stderr) on a missing file, a log with no
-point, a table line that does not parse, a device named twice at one point
-(show cuts long names short), a device missing a parameter, or a device that
-is not in every point.
-"""
-
 import sys
 
 import common
@@ -95,7 +73,7 @@ def margins(points):
 
 def main(argv=None):
     def go():
-        args = common.parser(NAME, __doc__).parse_args(argv)
+        args = common.parser(NAME).parse_args(argv)
         path = args.file
         if not path:
             import os

@@ -1,67 +1,3 @@
-"""stab: phase margin of one feedback loop by Tian's method.
-
-Usage: python3 benches/measure/stab.py --loop NAME [--rhp-poles P] [FILE...]
-       (default $SIGNOFF_DIR/stab_NAME_*.dat: one file a variant of the loop,
-       e.g. each pad capacitance, a current-source-fed pad, the mux open)
-
-Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
-small-signal stability", IEEE Circuits and Devices, 2001.  The deck breaks the
-loop at one point with a 0 V source Vprb, + terminal at node a (the driving
-side: the conveyor's XF, or ccii_oc's output) and - terminal at node b (the
-loop's input side: the conveyor's XS, or ccii's VC), and a current source Iprb
-from ground into b (`Iprb 0 b dc 0 ac ...` pushes current into b).  Two AC
-runs: run 1 with Vprb ac 1 and Iprb ac 0, run 2 with Vprb ac 0 and Iprb ac 1.
-After the scale (first column, frequency in Hz, rising) each file holds, as
-real and imaginary parts:
-
-    vv_re vv_im   V(b) in run 1
-    iv_re iv_im   i(Vprb) in run 1 (ngspice's current through Vprb, + to -)
-    vi_re vi_im   V(b) in run 2
-    ii_re ii_im   i(Vprb) in run 2
-
-Loop gain.  Seen from the break, the rest of the circuit is a two-port with
-currents into it i_a = y11 Va + y12 Vb, i_b = y21 Va + y22 Vb.  The probe makes
-Va - Vb = V(Vprb), i_a = -i(Vprb), i_b = i(Vprb) + I(Iprb), so that, with
-S = y11 + y12 + y21 + y22,
-    vv = -(y11 + y21) / S, iv = -(y11 y22 - y12 y21) / S,
-    vi = 1 / S,            ii = -(y11 + y12) / S.
-Tian's loop gain, the loop's active transmission in both directions over the
-admittance at the break, is
-    T = (y12 + y21) / (y11 + y22) = D / (1 - D),
-    D = 2 (iv vi - vv ii) - vv - ii,
-and the closed loop's natural frequencies are the zeros of 1 + T (S = 0).  For
-negative feedback T is real and positive at low frequency (an inverting
-transconductance gm from b into a gives y12 = +gm).  T does not depend on the
-probe's orientation (swapping a and b swaps y11 with y22 and y12 with y21).
-
-Per file: the run fails if |T| at the lowest frequency is below 1 (no loop), if
-T there has a negative real part (positive feedback), or if |T| never crosses
-1 within the sweep.
-
-Nyquist.  With the phase of T unwrapped from the lowest frequency, the closed
-loop is stable when the net encirclements of -1, N = 2 (Cup - Cdown), equal
-P, the number of right-half-plane poles of T: Cup and Cdown count the
-crossings of an odd multiple of 180 deg with |T| > 1, by rising and by
-falling phase (each crossing at a positive frequency and its mirror at the
-negative one both cross the ray left of -1 the same way).  P is 0 for a plain
-loop and is given with --rhp-poles where the circuit seen from the break is
-itself unstable: in nested loops, where one loop only works through the
-other, the probe of each sees the other alone.  With T(0) > 0 and T proper,
-P is even (an odd P leaves the closed loop's characteristic polynomial with
-coefficients of both signs).  The run fails when N differs from P (unstable
-by Nyquist).  At every crossing of |T| through 1 (interpolated in
-log f) the phase margin is the phase lag that would move that point onto -1:
-the phase there less the nearest odd multiple of 180 deg below it, so
-180 deg + the phase for a plain loop (P = 0, phase between -180 and 0).
-
-Figures (NAME from --loop):
-    NAME_pm_deg   lowest phase margin over the files and their crossings
-    NAME_ugf_mhz  frequency of that crossing, MHz
-    NAME_t0_db    |T| at the lowest frequency of that file, dB
-The worst file is named on stderr ("stab: worst NAME phase margin in FILE");
-stdout carries the figures only.
-"""
-
 import glob
 import math
 import os
@@ -80,8 +16,11 @@ MIN_POINTS = 10
 _LOOP_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
+# Tian's probe (M. Tian et al., "Striving for small-signal stability"): Vprb from the
+# driving side a to the loop's input b, Iprb from ground into b; run 1 with Vprb ac 1,
+# run 2 with Iprb ac 1; vv, iv are V(b) and i(Vprb) of run 1, vi, ii those of run 2.
 def loop_gain(vv, iv, vi, ii):
-    """Tian's T from the two runs' probe readings (see the module text)."""
+    """Tian's T = D / (1 - D); the closed loop's roots are the zeros of 1 + T."""
     d = 2.0 * (iv * vi - vv * ii) - vv - ii
     return d / (1.0 - d)
 
@@ -100,6 +39,13 @@ def file_list(loop, given):
 
 def measure_file(path, rhp_poles=0):
     """[(pm_deg, ugf_hz), ...] at each unity crossing, and |T(f_min)|."""
+    crossings, t0, _ = analyse_file(path, rhp_poles)
+    return crossings, t0
+
+
+def analyse_file(path, rhp_poles=0):
+    """As measure_file, and |T| in dB wherever the phase passes an odd multiple
+    of 180 deg with |T| > 1: the low-side gain margins."""
     tab = common.read_table(path, COLUMNS, min_points=MIN_POINTS)
     common.require_increasing(tab)
     f = tab.scale
@@ -120,12 +66,18 @@ def measure_file(path, rhp_poles=0):
     phase = np.degrees(np.unwrap(np.angle(t)))
     db = 20.0 * np.log10(np.maximum(mag, 1e-300))
     lf = np.log(f)
-    # Nyquist: crossings of odd multiples of 180 deg while |T| > 1
+    # Nyquist: the net crossings of odd multiples of 180 deg with |T| > 1, by rising
+    # phase, are half the encirclements of -1, which must equal the right-half-plane
+    # poles of T. The phase margin is the lag to the nearest odd multiple below.
     turns = np.floor((phase + 180.0) / 360.0)      # which odd multiple lies below
     net = 0
+    low_margins = []
     for k in range(len(f) - 1):
         if turns[k + 1] != turns[k] and min(mag[k], mag[k + 1]) > 1.0:
             net += int(turns[k + 1] - turns[k])
+            level = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+            w = (level - phase[k]) / (phase[k + 1] - phase[k])
+            low_margins.append(float(db[k] + w * (db[k + 1] - db[k])))
     if 2 * net != rhp_poles:
         raise MeasureError(
             f"{path}: unstable by Nyquist: the phase crosses an odd multiple of "
@@ -142,26 +94,35 @@ def measure_file(path, rhp_poles=0):
     if not crossings:
         raise MeasureError(f"{path}: |T| does not cross 1 within the sweep "
                            f"(|T| = {mag[-1]:.4g} at {f[-1]:.4g} Hz)")
-    return crossings, float(mag[0])
+    return crossings, float(mag[0]), low_margins
 
 
 def measure(loop, paths, rhp_poles=0):
     worst = None
+    worst_gm = None
     for path in paths:
-        crossings, t0 = measure_file(path, rhp_poles)
+        crossings, t0, low_margins = analyse_file(path, rhp_poles)
         pm, ugf = min(crossings)
         if worst is None or pm < worst[0]:
             worst = (pm, ugf, t0, path)
+        if low_margins and (worst_gm is None or min(low_margins) < worst_gm[0]):
+            worst_gm = (min(low_margins), path)
     pm, ugf, t0, path = worst
     print(f"stab: worst {loop} phase margin in {path}", file=sys.stderr)
-    return [(f"{loop}_pm_deg", pm), (f"{loop}_ugf_mhz", ugf / 1e6),
-            (f"{loop}_t0_db", 20.0 * math.log10(t0))]
+    figures = [(f"{loop}_pm_deg", pm), (f"{loop}_ugf_mhz", ugf / 1e6),
+               (f"{loop}_t0_db", 20.0 * math.log10(t0))]
+    # a loop whose phase never passes 180 deg above unity has no low-side margin
+    if worst_gm is not None:
+        print(f"stab: least {loop} low-side gain margin in {worst_gm[1]}",
+              file=sys.stderr)
+        figures.append((f"{loop}_gm_low_db", worst_gm[0]))
+    return figures
 
 
 def main(argv=None):
     def go():
         p = common._Parser(prog=f"{NAME}.py",
-                           description=__doc__.strip().splitlines()[0])
+                           description=NAME)
         p.add_argument("--loop", required=True,
                        help="loop name (x, oc): prefix of the figures")
         p.add_argument("--rhp-poles", type=int, default=0, metavar="P",

@@ -1,40 +1,3 @@
-"""startup: bias start-up time, worst of a slow supply ramp and power-down release.
-
-Usage: python3 benches/measure/startup.py [--min-ua UA] [FILE]
-       (default $SIGNOFF_DIR/startup.dat)
-
-One transient holds both cases.  VDD ramps from 0 to its final value with ENA
-tracking it; later ENA falls (power-down) and rises again (release); the record
-ends some microseconds after that.  After the scale (first column, time) the
-deck writes these columns:
-
-    ib    the bias's output current into its consumer, positive when running (A)
-    ena   ENA (V)
-    vdd   VDD (V)
-
-The events are found in the data, never assumed: the ramp event is the first
-time VDD reaches min(1.62 V, 0.999 * its highest value); the ENA fall is the
-first time after that when ENA falls through half its highest value, and the
-release event is the next time it rises through that level.  Each case's
-running current is the time-weighted mean of ib over the last 1 us before the
-end of that case (the ENA fall for the ramp case, the end of the record for
-the release case).
-
-The run fails, printing no figure, if an event is missing, if a case is shorter
-than its 1 us averaging window, if either running current is below --min-ua
-(default 5 uA, half the 10 uA typical design value: a bias stuck at zero
-fails), if either case is unsettled (ib over its last 1 us spans more than 2%
-of its running current), or if the two running currents differ by more than
-5% of the larger.
-
-Figures:
-    t_ramp_us    last time ib is below 95% of the ramp case's running current,
-                 from the ramp event (0 if never below after it)
-    t_pd_us      the same for the release case, from the ENA rise
-    t_start_us   max(t_ramp_us, t_pd_us)
-    ib_final_ua  running current of the release case, in uA
-"""
-
 import sys
 
 import numpy as np
@@ -122,7 +85,15 @@ def measure(path, min_ua=MIN_UA):
     half = 0.5 * float(np.max(ena))
     if half <= 0:
         raise MeasureError("ENA never rises above 0 V")
-    t_fall = crossing(t, ena, half, t_ramp_ev, rising=False)
+    # the macro holds ENA low until PD falls, after VDD has reached 1.62 V
+    early = np.nonzero((t <= t_ramp_ev) & (ena > half))[0]
+    if early.size:
+        raise MeasureError(f"ENA is high at {t[early[0]]:.6g} s, before VDD "
+                           f"reaches {v_event:.4g} V at {t_ramp_ev:.6g} s")
+    t_on = crossing(t, ena, half, t_ramp_ev, rising=True)
+    if t_on is None:
+        raise MeasureError("ENA never rises after the supply ramp")
+    t_fall = crossing(t, ena, half, t_on, rising=False)
     if t_fall is None:
         raise MeasureError("ENA never falls after the supply ramp: no "
                            "power-down case")
@@ -159,7 +130,7 @@ def measure(path, min_ua=MIN_UA):
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, __doc__)
+        p = common.parser(NAME)
         p.add_argument("--min-ua", type=float, default=MIN_UA,
                        help="lowest running current that passes, uA "
                             "(default 5, half the tt design value)")

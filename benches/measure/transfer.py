@@ -1,38 +1,3 @@
-"""transfer: DC transfer of the channel, I(Z) against I(PAD).
-
-Usage: python3 benches/measure/transfer.py [FILE]   (default $SIGNOFF_DIR/transfer.dat)
-
-The deck sweeps the set current from -20 to +20 uA in 1 uA steps and writes,
-after the sweep scale (first column, any name), these columns:
-
-    iset   set current of the bench source (A)
-    ipad   I(PAD): current from the bench source into the selected pad (A)
-    iz     I(Z): current into the conveyor's Z terminal (A)
-    vx     V(X), the conveyor's X node (V)
-    vy     V(Y), the conveyor's Y node (V)
-    vpad   V(PAD), the selected pad (V)
-    vz     V(Z) (V)
-
-Every current is taken flowing into the pin or terminal; an ideal CCII- gives
-I(Z) = -I(PAD).
-
-The channel conveys when I(PAD) is within 2% of the set current at every point
-with |iset| >= 5 uA, I(PAD) spans at least 90% of 40 uA, and the
-least-squares slope of I(Z) against I(PAD) is within 10% of -1.  Otherwise the
-run fails and prints no figure.
-
-Figures:
-    inl_pct       largest |I(Z) - end-point line| / 40 uA * 100, the line
-                  through the first and last points of I(Z) against I(PAD)
-    vxy_mv        largest |V(X) - V(Y)| in mV
-    vpad_mv       largest |V(PAD) - V(Y)| in mV
-    rx_ohm        least-squares slope of V(X) against I(PAD) in Ohm, the X port's
-                  resistance (signed: negative if V(X) falls as current enters)
-    gain_err_pct  |least-squares slope + 1| * 100
-    vz_min        lowest V(Z) (V)
-    vz_max        highest V(Z) (V)
-"""
-
 import sys
 
 import numpy as np
@@ -92,7 +57,7 @@ def measure(path):
 
 def main(argv=None):
     def go():
-        args = common.parser(NAME, __doc__).parse_args(argv)
+        args = common.parser(NAME).parse_args(argv)
         return measure(common.data_path(NAME, args.file))
     return common.run(NAME, go)
 

@@ -1,31 +1,4 @@
-"""wake: wake-up time of the channel from power-down release to a valid Z.
-
-Usage: python3 benches/measure/wake.py --t0 T0 --iset ISET --vdd V [FILE]
-       (default $SIGNOFF_DIR/wake.dat)
-
-The bench holds I(PAD) at ISET (+20 uA) and releases power-down (PD falls) at
-T0 seconds.  After the scale (first column, time) the deck writes:
-
-    iz     I(Z): current into the conveyor's Z terminal (A)
-    ipad   I(PAD): current from the bench source into the selected pad (A)
-    ready  READY (V); high is above vdd/2, vdd being --vdd
-
-Every current is taken flowing into the pin or terminal; an ideal CCII- gives
-I(Z) = -I(PAD).  The final values iz_final and ipad_final are time-weighted
-means over the last fifth of the record.
-
-The run fails, printing no figure, unless ipad_final is within 2% of ISET,
-iz_final is within 1% of -ipad_final (a dead, halved or sign-flipped channel
-fails here), and I(Z) is still over the last fifth (peak-to-peak within 0.5%
-of |iz_final|).  It also fails if I(Z) already sits at its final value before
-T0 (no wake-up shown), if READY is high at T0, if READY never rises after T0,
-or if it rises before t_wake (READY high must mean Z valid).
-
-Figures:
-    t_wake_us   last time |iz - iz_final| exceeds 0.5% of |iz_final|, minus T0
-    t_ready_us  first time READY rises through vdd/2 after T0, minus T0
-"""
-
+import os
 import sys
 
 import numpy as np
@@ -43,7 +16,7 @@ GAIN_TOL = 0.01         # iz_final within 1% of -ipad_final
 MIN_POINTS = 20
 
 
-def measure(path, t0, iset, vdd):
+def times(path, t0, iset, vdd):
     if iset == 0:
         raise MeasureError("--iset must be the held input current, not 0")
     if vdd <= 0:
@@ -101,21 +74,49 @@ def measure(path, t0, iset, vdd):
     if t_ready < t_wake:
         raise MeasureError(f"READY rises {t_ready * 1e6:.4g} us after T0, "
                            f"before Z is valid at {t_wake * 1e6:.4g} us")
-    return [("t_wake_us", t_wake * 1e6), ("t_ready_us", t_ready * 1e6)]
+    return t_wake, t_ready
+
+
+def fast_path(path):
+    """The fast clock's record beside the slow one's: wake.dat -> wake_fast.dat."""
+    stem, ext = os.path.splitext(path)
+    return f"{stem}_fast{ext}"
+
+
+def measure_end(path, t0, iset, vdd, label):
+    try:
+        return times(path, t0, iset, vdd)
+    except MeasureError as exc:
+        raise MeasureError(f"{label}{exc}") from None
+
+
+def measure(path, t0, iset, vdd, both_ends=False):
+    label = "slow clock: " if both_ends else ""
+    t_wake, t_ready = measure_end(path, t0, iset, vdd, label)
+    figures = [("t_wake_us", t_wake * 1e6), ("t_ready_us", t_ready * 1e6)]
+    if both_ends:
+        t_wake, t_ready = measure_end(fast_path(path), t0, iset, vdd,
+                                      "fast clock: ")
+        figures += [("t_wake_fast_us", t_wake * 1e6),
+                    ("t_ready_fast_us", t_ready * 1e6)]
+    return figures
 
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, __doc__)
+        p = common.parser(NAME)
         p.add_argument("--t0", type=float, required=True,
                        help="time of the power-down release, s")
         p.add_argument("--iset", type=float, required=True,
                        help="held input current, A")
         p.add_argument("--vdd", type=float, required=True,
                        help="supply value, V (READY high above vdd/2)")
+        p.add_argument("--both-ends", action="store_true",
+                       help="FILE is the slow clock's record; the fast clock's "
+                            "is FILE with _fast before its extension")
         args = p.parse_args(argv)
         return measure(common.data_path(NAME, args.file), args.t0, args.iset,
-                       args.vdd)
+                       args.vdd, args.both_ends)
     return common.run(NAME, go)
 
 

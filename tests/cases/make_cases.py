@@ -44,20 +44,24 @@ def pwl(t, points):
 
 # startup
 # VDD 0 V at 1 us to 1.8 V at 11 us: it reaches 1.62 V at 10 us (ramp event).
-# ENA tracks VDD, falls at 20 us and rises at 25 us (2 ns edges); end 30 us.
-# ib is 0 until the event, then rises linearly to I_RUN in RAMP_RISE; it drops
-# to 0 with the ENA fall and rises again linearly from the ENA rise in PD_RISE.
-# ib starts again where ENA crosses half (1 ns into its edge), so the 95%
-# points are t_ramp = 0.95 * RAMP_RISE and t_pd = 0.95 * PD_RISE exactly.
+# ENA is low until 10.1 us, rises (2 ns edges, swinging to 1.8 V), falls at 20 us
+# and rises again at 25 us; end 30 us.  ib is 0 until ENA crosses half (1 ns into
+# its edge), then rises linearly to I_RUN in RAMP_RISE; it drops to 0 with the ENA
+# fall and rises again linearly from the ENA rise in PD_RISE.  So the 95% points
+# are t_ramp = 0.101 us + 0.95 * RAMP_RISE (from the ramp event) and
+# t_pd = 0.95 * PD_RISE exactly.  With ena_with_vdd, ENA tracks VDD through the
+# ramp instead (ib as before).
 
 def startup_record(name, ramp_rise, pd_rise, i_ramp=10 * UA, i_pd=10 * UA,
-                   ena_rises=True, ripple=0.0):
+                   ena_rises=True, ripple=0.0, ena_with_vdd=False):
     e = 2e-9
-    ena_pts = [(0, 0), (1 * US, 0), (11 * US, 1.8), (20 * US, 1.8),
-               (20 * US + e, 0)]
+    on = 10.1 * US
+    ena_pts = [(0, 0), (1 * US, 0), (11 * US, 1.8)] if ena_with_vdd else \
+        [(0, 0), (on, 0), (on + e, 1.8)]
+    ena_pts += [(20 * US, 1.8), (20 * US + e, 0)]
     ena_pts += [(25 * US, 0), (25 * US + e, 1.8), (30 * US, 1.8)] if ena_rises \
         else [(30 * US, 0)]
-    ib_pts = [(0, 0), (10 * US, 0), (10 * US + ramp_rise, i_ramp),
+    ib_pts = [(0, 0), (on + e / 2, 0), (on + e / 2 + ramp_rise, i_ramp),
               (20 * US, i_ramp), (20 * US + e, 0), (25 * US + e / 2, 0),
               (25 * US + e / 2 + pd_rise, i_pd), (30 * US, i_pd)]
     if not ena_rises:
@@ -72,9 +76,9 @@ def startup_record(name, ramp_rise, pd_rise, i_ramp=10 * UA, i_pd=10 * UA,
 
 
 def startup_cases():
-    # ramp slower: t_start = t_ramp = 0.95 us, t_pd = 0.475 us
+    # ramp slower: t_start = t_ramp = 0.101 + 0.95 us, t_pd = 0.475 us
     startup_record("startup_ramp_slow.dat", 1.0 * US, 0.5 * US)
-    # release slower: t_start = t_pd = 1.14 us, t_ramp = 0.38 us
+    # release slower: t_start = t_pd = 1.14 us, t_ramp = 0.101 + 0.38 us
     startup_record("startup_pd_slow.dat", 0.4 * US, 1.2 * US)
     # a bias stuck at zero
     startup_record("startup_stuck.dat", 1.0 * US, 0.5 * US, i_ramp=0.0,
@@ -86,6 +90,9 @@ def startup_cases():
     # ENA never rises again
     startup_record("startup_no_release.dat", 1.0 * US, 0.5 * US,
                    ena_rises=False)
+    # ENA raised with VDD, which the macro never does
+    startup_record("startup_ena_with_vdd.dat", 1.0 * US, 0.5 * US,
+                   ena_with_vdd=True)
 
 
 # wake
@@ -101,8 +108,8 @@ WAKE_I = 20 * UA
 
 
 def wake_record(name, gain=-1.0, ready_at=3.0 * US, ready_high_at_t0=False,
-                tail_ramp=0.0):
-    t0, i = WAKE_T0, WAKE_I
+                tail_ramp=0.0, i=WAKE_I):
+    t0 = WAKE_T0
     iz_pts = [(0, 0), (t0 + 0.5 * US, 0), (t0 + 1.0 * US, 1.03 * i * gain),
               (t0 + 1.6 * US, 0.99 * i * gain), (t0 + 2.6 * US, i * gain),
               (9.6 * US, i * gain * (1 - tail_ramp)),
@@ -131,21 +138,41 @@ def wake_cases():
     wake_record("wake_ready_stuck.dat", ready_high_at_t0=True)
     # -0.4% to +0.4% over the last fifth (9.6 to 12 us): mean still -20 uA
     wake_record("wake_drifting.dat", tail_ramp=0.004)
+    # held at -20 uA: the same figures
+    wake_record("wake_neg.dat", i=-WAKE_I)
+    # both ends of the clock's tolerance: at the fast end READY comes at 2.5 us
+    # (t_ready 2.501), still after Z (2.1); then a pair whose fast end is early
+    wake_record("wake_ends.dat")
+    wake_record("wake_ends_fast.dat", ready_at=2.5 * US)
+    wake_record("wake_late.dat")
+    wake_record("wake_late_fast.dat", ready_at=1.8 * US)
 
 
 # main
 # READY rises at 5 us (2 ns edge: t_ready = 5.001 us).  I(PAD) steps -20, -10,
 # 0, +10, +20 uA at 10, 14, 18, 22, 26 us (100 ns edges), end 30 us; the tests'
 # windows are the last 2 us of each step.  I(Z) = gain * I(PAD) + err[k] in
-# step k, so err_pct = max |err| / 40 uA * 100 for gain -1.
+# step k, so err_pct = max |err| / 40 uA * 100 for gain -1.  The pad's switch
+# enable rises at 4 us (2 ns edge: through half at 4.001 us) with a triangular
+# I(PAD) spike of -12 uA peaking 50 ns later, so connect_ua = 12.
+# With a SEL change at 14.5 us: READY falls at 14.6 us and returns at 15.8 us
+# (t_sel_ready_us = 1.301), the enable falls at 14.7 us and rises again at
+# 14.9 us with its own spike added to the -10 uA step.
 
 MAIN_STEPS = [-20 * UA, -10 * UA, 0.0, 10 * UA, 20 * UA]
 MAIN_WINDOWS = ",".join(f"{(12 + 4 * k) * 1e-6:g}:{(14 + 4 * k) * 1e-6:g}:{i:g}"
                         for k, i in enumerate(MAIN_STEPS))
+MAIN_SEL = 14.5 * US
+
+
+def spike(t, at, peak):
+    return pwl(t, [(0, 0), (at, 0), (at + 50e-9, peak), (at + 100e-9, 0),
+                   (30 * US, 0)])
 
 
 def main_record(name, errs_ua, gain=-1.0, ready_at=5 * US, ready_glitch=None,
-                ipad_scale=1.0, ripple=None):
+                ipad_scale=1.0, ripple=None, connects=((4 * US, -12 * UA),),
+                ready_fall=14.6 * US, ready_back=15.8 * US, enf_back=True):
     e = 100e-9
     ipad_pts, iz_pts = [(0, 0)], [(0, 0)]
     for k, (i, err) in enumerate(zip(MAIN_STEPS, errs_ua)):
@@ -160,7 +187,24 @@ def main_record(name, errs_ua, gain=-1.0, ready_at=5 * US, ready_glitch=None,
         ready_pts = ready_pts[:3] + [(ready_glitch, 1.8), (ready_glitch + 2e-9, 0),
                                      (ready_glitch + 52e-9, 0),
                                      (ready_glitch + 54e-9, 1.8), (30 * US, 1.8)]
-    breaks = [p[0] for p in ipad_pts + iz_pts + ready_pts]
+    enf_pts = [(0, 0), (30 * US, 0)]
+    if connects:
+        enf_pts = [(0, 0), (connects[0][0], 0), (connects[0][0] + 2e-9, 1.8),
+                   (30 * US, 1.8)]
+    if len(connects) > 1:
+        # a SEL change: READY and the enable drop, the new pad's enable rises
+        at = connects[1][0]
+        ready_pts = ready_pts[:3] + [(ready_fall, 1.8), (ready_fall + 2e-9, 0)]
+        if ready_back is not None:
+            ready_pts += [(ready_back, 0), (ready_back + 2e-9, 1.8)]
+        ready_pts.append((30 * US, ready_pts[-1][1]))
+        enf_pts = enf_pts[:3] + [(at - 200e-9, 1.8), (at - 198e-9, 0)]
+        if enf_back:
+            enf_pts += [(at, 0), (at + 2e-9, 1.8)]
+        enf_pts.append((30 * US, enf_pts[-1][1]))
+    bumps = [(at, at + 50e-9, at + 100e-9) for at, _ in connects]
+    breaks = [p[0] for p in ipad_pts + iz_pts + ready_pts + enf_pts] + \
+        [x for b in bumps for x in b]
     t = grid(30 * US, 100e-9, breaks)
     iz = pwl(t, iz_pts)
     if ripple is not None:
@@ -168,8 +212,11 @@ def main_record(name, errs_ua, gain=-1.0, ready_at=5 * US, ready_glitch=None,
         t1, t2, amp, period = ripple
         on = (t >= t1) & (t <= t2)
         iz = iz + np.where(on, amp * np.sin(2 * np.pi * (t - t1) / period), 0.0)
-    write(name, {"time": t, "iz": iz, "ipad": pwl(t, ipad_pts),
-                 "ready": pwl(t, ready_pts)})
+    ipad = pwl(t, ipad_pts)
+    for at, peak in connects:
+        ipad = ipad + spike(t, at, peak)
+    write(name, {"time": t, "iz": iz, "ipad": ipad, "ready": pwl(t, ready_pts),
+                 "enf": pwl(t, enf_pts)})
 
 
 def main_cases():
@@ -186,6 +233,17 @@ def main_cases():
     # no static error, but I(Z) rings +-1 uA (period 400 ns) through the +10 uA step:
     # its window mean is ~0, its largest settled |I(Z) + I(PAD)| 1 uA = 2.5%
     main_record("main_ringing.dat", [0] * 5, ripple=(22 * US, 26 * US, 1 * UA, 400e-9))
+    # the switch never closes
+    main_record("main_no_connect.dat", [0] * 5, connects=())
+    # SEL change: the second connect's spike the larger (-10 - 25 uA: 35 uA), then
+    # the first (-40 uA against -10 - 5 uA: 40 uA)
+    main_record("main_reselect.dat", [0] * 5,
+                connects=((4 * US, -12 * UA), (14.9 * US, -25 * UA)))
+    main_record("main_reselect_first.dat", [0] * 5,
+                connects=((4 * US, -40 * UA), (14.9 * US, -5 * UA)))
+    # READY does not return after the SEL change
+    main_record("main_no_return.dat", [0] * 5,
+                connects=((4 * US, -12 * UA), (14.9 * US, -25 * UA)), ready_back=None)
 
 
 # ac
@@ -290,6 +348,8 @@ STAB_RHP = {
     # name: (K, fp, fz, f3); _stable: a stable closed loop; _unstable: too little
     # gain for the phase to pass 180 deg above unity (unstable)
     "nyquist_rhp_stable.dat": (300.0, 1e4, 1e5, 1e7),
+    # a third of the gain: less low-side margin (about 9.5 dB less)
+    "nyquist_rhp_stable_low.dat": (100.0, 1e4, 1e5, 1e7),
     "nyquist_rhp_unstable.dat": (3.0, 1e4, 1e5, 1e7),
 }
 
