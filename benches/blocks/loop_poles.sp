@@ -1,10 +1,15 @@
-loop_poles -- right-half-plane poles of pin_conveyor's two loops, closed and opened, in the stab bench's variants
+loop_poles -- right-half-plane poles of pin_conveyor's loops: the stab variants closed and opened, kicked
 * Each variant of the stab bench (pad 0 from the fixture at -20, 0, +20 uA; pad 1 from a
-* current source at the same levels; the mux open) gets three pole-zero runs at one
-* operating point: the closed macro, the X loop opened (XF and XS each held at its
-* closed-loop voltage by a source), and the offset loop opened (VCO and VC held). The
-* holding sources sit behind 1e15 Ohm until the loop is opened, when the break goes to
-* 1e15 Ohm and they come in through 1 mOhm, so the operating point does not move.
+* current source at the same levels; the mux open) is kicked by 20 fC into X and into VC
+* at 0.2 us, three times from one operating point: the macro closed, the X loop opened
+* (XF and XS each held at its closed-loop voltage), and the offset loop opened (VCO and VC
+* held). The holding sources sit behind 1e15 Ohm until their loop is opened, when its
+* break goes to 1e15 Ohm and they come in through 1 mOhm, so the operating point does not
+* move. A decaying I(Z) after the kick shows no right-half-plane pole in that circuit, a
+* growing one shows at least one (an even number, for a loop gain positive at DC).
+* Each KICK line gives the largest |I(Z) - I(Z) before the kick| over 0.2-1.2 us (early),
+* 4-6 us (mid) and 6-8 us (late); the figures are the largest late/early ratio of each
+* circuit over the variants.
 .param cpad = 2e-12
 .option reltol=1e-6 abstol=1e-13 vntol=1e-8
 .include $ROOT/spice/pin_conveyor.spice
@@ -45,6 +50,10 @@ rena enas ENA 100
 
 xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA XF X VCO VC VDD VSS pin_conveyor_analog
 
+* kicks
+ikx 0 X PULSE(0 1u 0.2u 2n 2n 20n 10)
+ikc 0 VC PULSE(0 1u 0.2u 2n 2n 20n 10)
+
 * loop breaks and holding sources
 rbx XF X 1m
 vhxf hxf 0 0
@@ -71,6 +80,9 @@ if (rtot < 5e3) or (rtot > 30e3)
   echo loop_poles: FAIL: source-to-Y resistance $&rtot Ohm is not that of a conveying channel
   quit 1
 end
+set closed = 0
+set x_open = 0
+set oc_open = 0
 let isets = vector(3)
 let isets[0] = -20e-6
 let isets[1] = 0
@@ -115,9 +127,19 @@ foreach k 1 2 3 4 5 6 7
   set hoa = "$&hold"
   let hold = v(vc)
   set hob = "$&hold"
-  echo POLES variant $k closed
-  pz PAD1 0 Z 0 cur pol
-  print all
+  echo OP variant $k vc $hob
+  set case = closed
+  tran 2n 8u 0 2n
+  linearize
+  let dz = abs(i(vzp) - i(vzp)[50])
+  let early_na = vecmax(dz[100,600]) * 1e9
+  let mid_na = vecmax(dz[2000,3000]) * 1e9
+  let late_na = vecmax(dz[3000,4000]) * 1e9
+  echo KICK variant $k $case early $&early_na nA mid $&mid_na nA late $&late_na nA
+  let ratio = late_na / early_na
+  if ratio > $closed
+    set closed = "$&ratio"
+  end
 
   * X loop opened
   alter vhxf dc = $hxf
@@ -125,9 +147,18 @@ foreach k 1 2 3 4 5 6 7
   alter rbx = 1e15
   alter rhxf = 1m
   alter rhxs = 1m
-  echo POLES variant $k x_open
-  pz PAD1 0 Z 0 cur pol
-  print all
+  set case = x_open
+  tran 2n 8u 0 2n
+  linearize
+  let dz = abs(i(vzp) - i(vzp)[50])
+  let early_na = vecmax(dz[100,600]) * 1e9
+  let mid_na = vecmax(dz[2000,3000]) * 1e9
+  let late_na = vecmax(dz[3000,4000]) * 1e9
+  echo KICK variant $k $case early $&early_na nA mid $&mid_na nA late $&late_na nA
+  let ratio = late_na / early_na
+  if ratio > $x_open
+    set x_open = "$&ratio"
+  end
   alter rbx = 1m
   alter rhxf = 1e15
   alter rhxs = 1e15
@@ -138,11 +169,23 @@ foreach k 1 2 3 4 5 6 7
   alter rbo = 1e15
   alter rhoa = 1m
   alter rhob = 1m
-  echo POLES variant $k oc_open
-  pz PAD1 0 Z 0 cur pol
-  print all
+  set case = oc_open
+  tran 2n 8u 0 2n
+  linearize
+  let dz = abs(i(vzp) - i(vzp)[50])
+  let early_na = vecmax(dz[100,600]) * 1e9
+  let mid_na = vecmax(dz[2000,3000]) * 1e9
+  let late_na = vecmax(dz[3000,4000]) * 1e9
+  echo KICK variant $k $case early $&early_na nA mid $&mid_na nA late $&late_na nA
+  let ratio = late_na / early_na
+  if ratio > $oc_open
+    set oc_open = "$&ratio"
+  end
 end
-echo POLES end
+* the largest late/early ratio of each circuit over the variants
+echo closed_ratio = $closed
+echo x_open_ratio = $x_open
+echo oc_open_ratio = $oc_open
 quit 0
 .endc
 .end
