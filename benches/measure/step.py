@@ -80,7 +80,7 @@ def measure(path, edges, iset):
 
 def main(argv=None):
     def go():
-        p = common.parser(NAME, None)
+        p = common.parser(NAME)
         p.add_argument("--edges", required=True,
                        help="times of the up and the down step, s, comma-separated")
         p.add_argument("--iset", type=float, required=True, help="step level, A")
