@@ -58,7 +58,7 @@ cp3 PAD3 0 2p
 xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z CLK PD SEL0 SEL1 READY VDD VSS pin_conveyor
 
 .save v(ready) v(sel0s) v(VDD) i(vp0) i(vp1) i(vmp) i(vzp)
-+ v(xdut.vc) v(xdut.ena) v(xdut.en0) v(xdut.en1) v(z) v(pad0) v(pad1) v(y)
++ v(xdut.vc) v(xdut.ena) v(xdut.enf0) v(xdut.enf1) v(z) v(pad0) v(pad1) v(y)
 
 .control
 set num_threads=1
@@ -86,7 +86,7 @@ end
 * the selected pad's current and switch enable, by SEL0
 let s = v(sel0s) / (2 * half)
 let ipad = i(vp0) * (1 - s) + i(vp1) * s
-let enf = v(xdut.en0) * (1 - s) + v(xdut.en1) * s
+let enf = v(xdut.enf0) * (1 - s) + v(xdut.enf1) * s
 let iz = i(vmp) - i(vzp)
 let ready = v(ready)
 wrdata main.dat iz ipad ready enf

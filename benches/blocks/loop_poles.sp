@@ -2,7 +2,7 @@ loop_poles -- right-half-plane poles of pin_conveyor's loops: the stab variants 
 * Each variant of the stab bench (pad 0 from the fixture at -20, 0, +20 uA; pad 1 from a
 * current source at the same levels; the mux open) is kicked by 20 fC into X and into VC
 * at 0.2 us, three times from one operating point: the macro closed, the X loop opened
-* (XF and XS each held at its closed-loop voltage), and the offset loop opened (VCO and VC
+* (XSM and XS each held at its closed-loop voltage), and the offset loop opened (VCO and VC
 * held). The holding sources sit behind 1e15 Ohm until their loop is opened, when its
 * break goes to 1e15 Ohm and they come in through 1 mOhm, so the operating point does not
 * move. A decaying I(Z) after the kick shows no right-half-plane pole in that circuit, a
@@ -38,26 +38,31 @@ rs3 0 PAD3 10k
 cp3 PAD3 0 2p
 * enables
 ven0 en0s 0 {vdd}
-ren0 en0s EN0 100
+renf0 en0s ENF0 100
+rens0 en0s ENS0 100
 ven1 en1s 0 0
-ren1 en1s EN1 100
-ven2 en2s 0 0
-ren2 en2s EN2 100
-ven3 en3s 0 0
-ren3 en3s EN3 100
+renf1 en1s ENF1 100
+rens1 en1s ENS1 100
+renf2 ENF2 0 100
+rens2 ENS2 0 100
+renf3 ENF3 0 100
+rens3 ENS3 0 100
+venl enls 0 0
+renl enls ENL 100
 vena enas 0 {vdd}
 rena enas ENA 100
 
-xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z EN0 EN1 EN2 EN3 ENA XF X VCO VC VDD VSS pin_conveyor_analog
+xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2 ENS3 ENL ENA XSM X VCO VC
++ VDD VSS pin_conveyor_analog
 
 * kicks
 ikx 0 X PULSE(0 1u 0.2u 2n 2n 20n 10)
 ikc 0 VC PULSE(0 1u 0.2u 2n 2n 20n 10)
 
 * loop breaks and holding sources
-rbx XF X 1m
+rbx XSM X 1m
 vhxf hxf 0 0
-rhxf hxf XF 1e15
+rhxf hxf XSM 1e15
 vhxs hxs 0 0
 rhxs hxs X 1e15
 rbo VCO VC 1m
@@ -92,6 +97,7 @@ foreach k 1 2 3 4 5 6 7
     let j = $k - 1
     alter ven0 dc = $&op2.vhigh
     alter ven1 dc = 0
+    alter venl dc = 0
     let vset = op2.v0 + op2.isets[j] * op2.rtot
     alter vs0 dc = $&vset
     alter ip1 dc = 0
@@ -100,6 +106,7 @@ foreach k 1 2 3 4 5 6 7
     let j = $k - 4
     alter ven0 dc = 0
     alter ven1 dc = $&op2.vhigh
+    alter venl dc = 0
     alter vs0 dc = $&op2.v0
     let iset1 = op2.isets[j]
     alter ip1 dc = $&iset1
@@ -107,6 +114,7 @@ foreach k 1 2 3 4 5 6 7
   if $k = 7
     alter ven0 dc = 0
     alter ven1 dc = 0
+    alter venl dc = $&op2.vhigh
     alter vs0 dc = $&op2.v0
     alter ip1 dc = 0
   end
@@ -119,7 +127,7 @@ foreach k 1 2 3 4 5 6 7
   alter rhoa = 1e15
   alter rhob = 1e15
   op
-  let hold = v(xf)
+  let hold = v(xsm)
   set hxf = "$&hold"
   let hold = v(x)
   set hxs = "$&hold"
