@@ -17,9 +17,9 @@ xmux F0 F1 F2 F3 S0 S1 S2 S3 XF XSM ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2 ENS3 ENL 
 + mux4_tg
 
 * sense feed-forward
-* CFF carries the X loop above RS*CFF (about 270 ns), so that neither RF with the pad
+* CFF carries the X loop above RS*CFF (about 180 ns), so that neither RF with the pad
 * capacitance nor RS with XS's own capacitance is a pole inside it.
-xcff XF XSM sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mult=1
+xcff XF XSM sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1
 
 * X-loop zero
 * RZ-CZ on VB put a zero under the X loop's crossing, which damps the X port against the
