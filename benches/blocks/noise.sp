@@ -63,7 +63,7 @@ alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
 let v0 = op1.v(s0) - op1.i(vp0) * rtot
-let rpad = (op1.v(pad0) - op1.v(xdut.p0)) / op1.i(vp0)
+let rpad = (op1.v(pad0) - op1.v(xdut.f0)) / op1.i(vp0)
 if (rtot < 5e3) or (rtot > 30e3)
   echo noise: FAIL: source-to-Y resistance $&rtot Ohm is not that of a conveying channel
   quit 1
@@ -97,7 +97,7 @@ let vn = onoise_spectrum
 let gn = onoise_spectrum / inoise_spectrum
 * thermal noise of a res_high_po and a res_generic_po, checked by noise.py
 let vn_zl = sqrt(onoise_r.xdut.xzl.xr1.rbody_thermal^2 + onoise_r.xdut.xzl.xr1.rhead_thermal^2)
-let vn_rpad = onoise_r.xdut.xpad0.xrs.rsky130_fd_pr__res_generic_po_thermal
+let vn_rpad = onoise_r.xdut.xpad0.xrf.rsky130_fd_pr__res_generic_po_thermal
 let rpad = vn * 0 + op2.rpad
 let h_re = real({$acsig}.h)
 let h_im = imag({$acsig}.h)
