@@ -27,6 +27,12 @@ xcc Y X X Z VA VB VC IBCC ENA VDD VSS ccii
 xoc VA VB VC IBOC ENA VDD VSS ccii_oc
 xbias IBCC IBOC ENA VDD VSS bias
 
+* X-loop zero on VA and VB, as in pin_conveyor_analog
+xrzb VB zb VSS sky130_fd_pr__res_high_po w=1.41 l=130
+xczb zb VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mult=1
+xrza VA za VSS sky130_fd_pr__res_high_po w=1.41 l=130
+xcza za VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mult=1
+
 * wire loads of the macro
 xw_xs X VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
 xw_xf X VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
