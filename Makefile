@@ -87,7 +87,7 @@ model-records: setup layout model
 
 # crossings
 CROSSING_CORNERS = ss_hot ff_cold_low ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES = mux ac transfer offset stab startup wake rail_pull
+CROSSING_BENCHES = mux ac transfer offset stab startup wake step rail_pull
 
 .PHONY: crossings
 CROSSING_RUNS = $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),$(b)-$(c)))
