@@ -25,7 +25,7 @@ def test_records_are_what_the_generator_makes(tmp_path, monkeypatch):
     monkeypatch.setattr(noise_cases, "OUT", str(tmp_path))
     noise_cases.main()
     names = sorted(n for n in os.listdir(tmp_path) if n.endswith(".dat"))
-    assert len(names) == 8
+    assert len(names) == 10
     for name in names:
         with open(noise_case(name), "rb") as fh:
             assert (tmp_path / name).read_bytes() == fh.read(), name
@@ -67,6 +67,8 @@ def test_divides_by_transimpedance_magnitude(run):
     ("noise_half_gain.dat", ["does not convey"]),
     ("noise_silent_load.dat", ["Z load resistor makes no noise"]),
     ("noise_load_double.dat", ["Z load resistor's noise is 2 times"]),
+    ("noise_sense_double.dat", ["sense resistor's noise is 2 times"]),
+    ("noise_sense_one_unit.dat", ["sense resistor's noise is 0.3333 times"]),
     ("noise_gain_off.dat", ["not the same operating point"]),
 ])
 def test_faults(run, name, words):
@@ -99,6 +101,12 @@ def test_missing_column(run, tmp_path):
     path = mutate(tmp_path, os.path.join("noise", "noise_white.dat"),
                   lambda ls: drop_column(ls, "vn_zl"), "noise.dat")
     fails(run("noise", "--temp", "27", path), "missing column vn_zl")
+
+
+def test_missing_sense_column(run, tmp_path):
+    path = mutate(tmp_path, os.path.join("noise", "noise_white.dat"),
+                  lambda ls: drop_column(ls, "vn_rs"), "noise.dat")
+    fails(run("noise", "--temp", "27", path), "missing column vn_rs")
 
 
 def test_garbled_line(run, tmp_path):

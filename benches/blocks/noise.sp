@@ -63,7 +63,6 @@ alter vs0 dc = 0.67
 op
 let rtot = (op1.v(s0) - op2.v(s0)) / (op1.i(vp0) - op2.i(vp0))
 let v0 = op1.v(s0) - op1.i(vp0) * rtot
-let rpad = (op1.v(pad0) - op1.v(xdut.f0)) / op1.i(vp0)
 if (rtot < 5e3) or (rtot > 30e3)
   echo noise: FAIL: source-to-Y resistance $&rtot Ohm is not that of a conveying channel
   quit 1
@@ -95,17 +94,20 @@ noise v(z,vmid) vs0 dec 20 100 10meg 1
 setplot previous
 let vn = onoise_spectrum
 let gn = onoise_spectrum / inoise_spectrum
-* thermal noise of a res_high_po and a res_generic_po, checked by noise.py
+* thermal noise of the Z load and of pad 0's sense resistor RS, checked by noise.py.
+* RF is left out because the X loop cancels its noise.
 let vn_zl = sqrt(onoise_r.xdut.xzl.xr1.rbody_thermal^2 + onoise_r.xdut.xzl.xr1.rhead_thermal^2)
-let vn_rpad = onoise_r.xdut.xpad0.xrf.rsky130_fd_pr__res_generic_po_thermal
-let rpad = vn * 0 + op2.rpad
+let pn_rs1 = onoise_r.xdut.xpad0.xrs1.rbody_thermal^2 + onoise_r.xdut.xpad0.xrs1.rhead_thermal^2
+let pn_rs2 = onoise_r.xdut.xpad0.xrs2.rbody_thermal^2 + onoise_r.xdut.xpad0.xrs2.rhead_thermal^2
+let pn_rs3 = onoise_r.xdut.xpad0.xrs3.rbody_thermal^2 + onoise_r.xdut.xpad0.xrs3.rhead_thermal^2
+let vn_rs = sqrt(pn_rs1 + pn_rs2 + pn_rs3)
 let h_re = real({$acsig}.h)
 let h_im = imag({$acsig}.h)
 let hv_re = real({$acsig}.hv)
 let hv_im = imag({$acsig}.hv)
 let zt_re = real({$acz}.zt)
 let zt_im = imag({$acz}.zt)
-wrdata noise.dat vn gn vn_zl vn_rpad rpad h_re h_im hv_re hv_im zt_re zt_im
+wrdata noise.dat vn gn vn_zl vn_rs h_re h_im hv_re hv_im zt_re zt_im
 print op2.rtot
 quit 0
 .endc

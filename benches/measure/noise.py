@@ -7,8 +7,8 @@ import common
 from common import MeasureError
 
 NAME = "noise"
-COLUMNS = ["vn", "gn", "vn_zl", "vn_rpad", "rpad", "h_re", "h_im", "hv_re",
-           "hv_im", "zt_re", "zt_im"]
+COLUMNS = ["vn", "gn", "vn_zl", "vn_rs", "h_re", "h_im", "hv_re", "hv_im",
+           "zt_re", "zt_im"]
 BOLTZMANN = 1.380649e-23
 F_REF = 1e3
 MAG_TOL = 0.10
@@ -16,6 +16,7 @@ PHASE_TOL = 10.0
 GAIN_TOL = 0.01
 THERMAL_TOL = 0.05
 MIN_POINTS = 10
+SENSE_UNITS = 3         # RS is three units of the Z load's resistor
 
 
 def power_law_integral(f, y):
@@ -87,13 +88,13 @@ def measure(path, temp_c, band, spot):
             f"the noise run's gain is {dev[k] * 100:.3g}% off the AC run's at "
             f"{f[sel][k]:.4g} Hz: not the same operating point")
 
+    # the loop holds the sense tap at Y, so RS's noise reaches Z as a voltage in series
+    # with the source, below the corner of RS and the feed-forward capacitor
     zt_spot = log_interp(f, zt, spot)
     hv_spot = log_interp(f, hv, spot)
-    rpad = float(tab["rpad"][0])
-    if rpad <= 0:
-        raise MeasureError(f"{path}: pad resistor {rpad:.4g} Ohm is not positive")
+    rs = SENSE_UNITS * float(zt[k1])
     checks = [("Z load resistor", tab["vn_zl"], kt4 * zt_spot),
-              ("pad resistor", tab["vn_rpad"], kt4 * rpad * hv_spot ** 2)]
+              ("sense resistor", tab["vn_rs"], kt4 * rs * hv_spot ** 2)]
     for what, column, want in checks:
         if np.any(column <= 0):
             raise MeasureError(f"the {what} makes no noise")

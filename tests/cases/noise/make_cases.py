@@ -16,7 +16,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = HERE              # where write() puts the records (a test points it elsewhere)
 KT4 = 4 * 1.380649e-23 * (27 + 273.15)
 RZ = 15e3
-RPAD = 1.5e3
+RS = 3 * RZ             # the sense resistor, three units of the Z load's resistor
 GAIN_V = 1.3            # |V(Z) - V(VMID)| over the source voltage
 FREQ = 10 ** np.linspace(2, 7, 101)      # 100 Hz to 10 MHz, 20 points a decade
 
@@ -30,7 +30,8 @@ def write(name, columns):
             fh.write(" ".join(f"{v: .9e}" for v in row) + "\n")
 
 
-def record(name, density, zt, gain=-1.0 + 0j, zl_scale=1.0, gn_scale=1.0):
+def record(name, density, zt, gain=-1.0 + 0j, zl_scale=1.0, rs_scale=1.0,
+           gn_scale=1.0):
     """density: I(Z) noise (A/sqrt(Hz)) at FREQ; zt: complex transimpedance."""
     ones = np.ones_like(FREQ)
     hv = GAIN_V * ones
@@ -39,8 +40,7 @@ def record(name, density, zt, gain=-1.0 + 0j, zl_scale=1.0, gn_scale=1.0):
         "vn": density * np.abs(zt),
         "gn": hv * gn_scale,
         "vn_zl": zl_scale * np.sqrt(KT4 * np.abs(zt)),
-        "vn_rpad": np.sqrt(KT4 * RPAD) * hv,
-        "rpad": RPAD * ones,
+        "vn_rs": rs_scale * np.sqrt(KT4 * RS) * hv,
         "h_re": gain.real * ones,
         "h_im": gain.imag * ones,
         "hv_re": hv,
@@ -62,11 +62,14 @@ def main():
     # noise_white, rz_kohm = 15 / sqrt(1 + (1e3/2e6)^2) = 14.99998
     record("noise_zt_pole.dat", white, RZ / (1 + 1j * FREQ / 2e6))
     # faults: CCII+, halved channel, a Z load without noise, at twice its thermal
-    # noise power, a noise run off the AC run's operating point (gain 3% off)
+    # noise power, a sense resistor at twice its thermal noise power and at that of
+    # one unit, a noise run off the AC run's operating point (gain 3% off)
     record("noise_ccii_plus.dat", white, flat, gain=1.0 + 0j)
     record("noise_half_gain.dat", white, flat, gain=-0.5 + 0j)
     record("noise_silent_load.dat", white, flat, zl_scale=0.0)
     record("noise_load_double.dat", white, flat, zl_scale=math.sqrt(2))
+    record("noise_sense_double.dat", white, flat, rs_scale=math.sqrt(2))
+    record("noise_sense_one_unit.dat", white, flat, rs_scale=math.sqrt(1 / 3))
     record("noise_gain_off.dat", white, flat, gn_scale=1.03)
 
 
