@@ -28,11 +28,14 @@ Design
      - function
      - devices
    * - ``pad_esd`` (four)
-     - primary diodes at the pad, series resistor, secondary clamp
-     - diode_pd2nw_05v5 and diode_pw2nd_05v5, 1.5 kΩ res_generic_po
+     - primary diodes at the pad; a force tap through RF with its secondary clamp, and a
+       sense tap through RS with a small clamp
+     - diode_pd2nw_05v5 and diode_pw2nd_05v5; RF 200 Ω res_generic_po; RS 45 kΩ, three
+       res_high_po units of the Z load's size
    * - ``mux4_tg``
-     - 4:1 mux in series with the pad current onto X, one T-switch a channel whose
-       inner node is tied to Y while off
+     - per channel a force switch (FORCE onto XF, in series with the pad current) and a
+       sense switch (SENSE onto XS, no current), each a T-switch whose inner node is tied
+       to Y while off; the local switch L joins XF to XS while no pair is closed
      - pad-side LVT NMOS in an isolated p-well, X-side transmission gate
    * - ``ccii``
      - CCII− with X split into force (XF) and sense (XS), class-AB floating-current-source
@@ -49,15 +52,25 @@ Design
      - 15 kΩ load from Z to VMID
      - res_high_po with dummies
    * - ``seq``
-     - wake-up and SEL sequencer (rtl/seq.sv), 15 flops
+     - wake-up and SEL sequencer (rtl/seq.sv), 16 flops
      - sky130_fd_sc_hd cells
 
-The four pad cells feed the mux, whose common node is X. The conveyor forces X to Y and
-copies the X current to Z, where the load converts it to a voltage about VMID. ccii,
-ccii_oc and bias are drawn (layout below) and are simulated as extracted, capacitance
-only. The pad cells, the mux and the load are simulated from their schematics, and the
-sequencer from its routed netlist of kit cells (the document "pin_conveyor — the
-sequencer flow").
+The selected pad is sensed by Kelvin connection. Its current flows from the force tap
+through the force switch into the conveyor's output XF, and its voltage reaches the
+conveyor's sense input XS through RS and the sense switch, which carry no current. The
+X loop therefore holds the pad itself at Y, whatever the drop across RF and the force
+switch, and copies the pad current to Z, where the load converts it to a voltage about
+VMID. A capacitor CFF (about 4 pF) from XF to XS carries the X loop above
+1/(2π·RS·CFF), so that neither RF with the pad's capacitance nor RS with the capacitance
+of XS is a pole inside it, and R–C networks from VA and VB to VSS put a zero in the X
+loop that damps the X port against the pad's capacitance. While no pad's pair is closed
+(power-down, wake-up and the break of a SEL change) L joins XF to XS, so that the X loop
+keeps a DC path and the offset loop does not wind up.
+
+ccii, ccii_oc and bias are drawn (layout below) and are simulated as extracted,
+capacitance only. The pad cells, the mux, CFF, the X-loop networks and the load are
+simulated from their schematics, and the sequencer from its routed netlist of kit cells
+(the document "pin_conveyor — the sequencer flow").
 
 Pins
 ----
@@ -100,8 +113,10 @@ Pins
      - one supply domain, 1.62 to 1.98 V
 
 The subcircuit is ``pin_conveyor`` in spice/pin_conveyor.spice. Its analog part without
-the sequencer, ``pin_conveyor_analog``, brings out EN0 to EN3 and ENA and keeps the two
-loops split (XF, XS and VCO, VC) for the stability testbench.
+the sequencer, ``pin_conveyor_analog``, brings out the enables (ENF0 to ENF3, ENS0 to
+ENS3, ENL and ENA) and keeps the two loops split for the stability testbench: the X loop
+between the mux's sense node XSM and the conveyor's input XS, the offset loop between VCO
+and VC.
 
 Operating conditions
 --------------------
@@ -125,11 +140,11 @@ Operating conditions
      - VDD/2
      - VDD/2 through 100 Ω
    * - CLK, PD, SEL0, SEL1
-     - 0 to VDD, CLK at 10 MHz
-     - 2 ns edges through 100 Ω
+     - 0 to VDD, CLK at 10 MHz ± 10 %
+     - 2 ns edges through 100 Ω; the wake testbenches at 9.09 and 11.1 MHz
    * - pad source
      - ±20 µA from 10 kΩ, up to 10 pF on the pad
-     - voltage source through 10 kΩ, 2 pF unless the row sets another value; in the main testbench a current source with 1 MΩ, 2 pF
+     - voltage source through 10 kΩ, 2 pF unless the row sets another value
    * - Z load outside the macro
      - the ADC input
      - 1 pF
@@ -138,10 +153,12 @@ Operating conditions
      - 5 fF (wake, supply) or 10 fF (main)
 
 The results below are taken at three corners: tt (1.8 V, 27 °C, typical R and C), ss
-(1.62 V, −40 °C, high R and C) and ff (1.98 V, 85 °C, low R and C). The crossings of
-these ranges (slow and hot, fast at low supply, passives against transistors) were run
-once from the schematics, with the results in the document "pin_conveyor — crossing
-runs".
+(1.62 V, −40 °C, high R and C) and ff (1.98 V, 85 °C, low R and C). The X loop, the
+offset loop and the bandwidth are also held at the crossings of process, supply and
+temperature (ss and ff at −40 and 85 °C and at 1.62 and 1.98 V, tt at −40 and 85 °C) by
+rows of the sign-off run. The other crossings (slow and hot, fast at low supply,
+passives against transistors) were run once with the core as extracted, with the
+results in the document "pin_conveyor — crossing runs".
 
 Power-up and power-down
 -----------------------
@@ -149,7 +166,8 @@ Power-up and power-down
 PD must be held high until VDD has reached 1.62 V. The sequencer has no power-on reset,
 and PD is its only reset. While PD is high, ENA, EN0 to EN3 and READY are low, every pad
 is disconnected, the bias carries no current, and CLK is stopped at the macro's input by
-one static gate, so no flop toggles. PD may be raised at any time and acts at once.
+one static gate, so no flop toggles. L is closed (ENL high) in power-down. PD may be
+raised at any time and acts at once.
 
 Sequencing
 ----------
@@ -170,9 +188,12 @@ the reset synchroniser releases. The counts are the parameters N_BIAS = 26 and N
    * - ENA rises, bias and conveyor start, mux open
      - E0, the 2nd after PD falls
      - 0.1 to 0.2 µs
-   * - EN[SEL] closes
+   * - ENF[SEL] and ENS[SEL] close
      - E0 + 26
      - 2.7 to 2.8 µs
+   * - L opens (ENL falls)
+     - E0 + 27
+     - 2.8 to 2.9 µs
    * - READY rises
      - E0 + 46
      - 4.7 to 4.8 µs
@@ -185,10 +206,10 @@ rises 4.752 µs later at tt, ss and ff (CI).
 
 A change of SEL while READY is high is handled as follows. READY falls at once, without
 a clock, while the SEL pins differ from the latched selection. SEL passes a two-flop
-synchroniser, so at the 3rd rising edge after the change every EN falls, at the 4th the
-new selection is latched, and at the 5th the new EN rises. The mux is open for two clock
-periods in between (break before make). READY returns N_READY = 20 edges after the new
-EN closes, at the 25th edge after the change, about 2.45 µs at 10 MHz (2.451 to 2.452 µs
+synchroniser, so at the 3rd rising edge after the change the old pair opens and L
+closes, at the 4th the new selection is latched, and at the 5th the new pair closes. L
+opens at the 6th (make before break). No pair is closed for two clock periods in between
+(break before make). READY returns N_READY = 20 edges after the new pair closes, at the 25th edge after the change, about 2.45 µs at 10 MHz (2.451 to 2.452 µs
 in the main testbench, CI). A SEL that moves again in this time restarts the break, so the channel always
 ends on the last selection. During the bias count the mux is open anyway, and a SEL
 change only updates the latched selection.

@@ -197,6 +197,27 @@ Benches and measurement
     characters, so r3.py could merge two units' columns into one device. Fix: r3.py and
     headroom.py fail on a device named twice at one point.
 
+39. **The main bench's pad levels missed the set currents on the old netlist.** With the
+    pads driven from voltage sources through 10 kΩ, a pad that sat at Y + I·(RF + Ron)
+    (1.64 kΩ at tt) took 2.94 % less current than the source line assumed, and main.py
+    refused the run. Fix: the source levels follow from a parameter rpath, 10 kΩ by
+    default, which holds once the Kelvin sense keeps the pad at Y (main at tt on the
+    merged netlist reads 0.254 %).
+40. **The pole count of Tian's T by .pz did not finish.** A ``.pz`` of the analog part ran
+    over 4 minutes on the first closed-loop case without ending. Fix: the pole-count
+    bench (benches/blocks/loop_poles.sp) kicks each variant with 20 fC into X and into VC
+    and compares the late and early response of the closed circuit and of each opened
+    loop.
+41. **The oc_gain row read the optimistic end of its sweep.** It took the largest gain
+    over ±30 mV of VB − VA, where at ss VC reaches only 1.02 V and the gain there is
+    about 8 dB. Fix: the least gain over the range in which the conveyor holds VC
+    (VDD − 1 V to VDD − 0.8 V); 30.3 dB at ss, vcm 1.1 V, against 32.6 dB as read before.
+42. **Connect spikes at the pad.** The main bench's new figure connect_ua, the largest
+    |I(PAD)| in the 200 ns after a force switch closes, reads 91 to 153 µA on the old
+    netlist and 286 µA at tt on the Kelvin netlist: the pad and its sensor (2 pF plus the
+    macro's own load) are charged from the source level to Y through the closing switch.
+    None: the charge is the sensor's, and the datasheet gives the figure.
+
 Layout
 ------
 
@@ -295,3 +316,29 @@ Simulation
     circuit's rows move in the fifth digit (inl 0.0403285 % against 0.0403298 % at ss;
     ``signoff sim signoff/pin_conveyor.toml transfer --corner C`` on the clean and the
     patched copy).
+
+Kelvin sense and the X port
+---------------------------
+
+43. **X-loop margin without the series damping.** The first cut of the Kelvin sense had
+    RF at about 400 Ω and the two-path sense with CFF about 2.6 pF, and read x_pm 31.9°
+    at ff −40 °C 1.62 V with 10 pF (stab, extracted core): RF had been the X loop's only
+    zero against the pad capacitance. Fix: a zero in the X loop, RZ–CZ from VB and from
+    VA to VSS.
+44. **A shunt R–C at XF made it worse.** 3.5 kΩ with 7 pF from XF to VSS gave 24° at the
+    same point, because it only loads the follower. Dropped.
+45. **The zero on VB alone failed the Nyquist count.** With RZ–CZ on VB alone, or one
+    floating network between VA and VB, Tian's T of the X loop encircled −1 no times
+    where its two right-half-plane poles need two. Fix: equal networks from VA and VB to
+    VSS.
+46. **Transfer peak at ff cold.** With CZ 2.3 pF and RZ 47 kΩ, |I(Z)/I(PAD)| peaked
+    1.29 dB above its 1 kHz value at ff −40 °C (ac, 10 pF). Fix: CZ about 6 pF (55 × 55 µm)
+    with RZ about 30 kΩ, 0.82 dB.
+47. **The sense doublet's tail.** With CFF at 6 pF the voltage-fed pad settled in 0.82
+    and 1.18 µs at ss after ±20 µA steps. Fix: CFF about 4 pF (45 × 45 µm), 0.57 and
+    0.63 µs; at 3.2 pF the peak at ff −40 °C rose over 1 dB.
+48. **rail_pull's end check at tt.** The pad was still returning to Y 1 µs after the last
+    release, so the first window failed at tt. Fix: the window is 10.8 to 11 µs, and the
+    overload check asks for beyond ±30 µA, because at ss the source line reaches only
+    38.2 µA. At ss the figure reads 0.99 % against the project's 1 %, against 0.33 % on
+    the old netlist: CZ holds charge through the pulls (0.37 % with CZ made tiny).

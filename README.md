@@ -7,27 +7,30 @@ V(Z) − VMID = 15 kΩ · I(PAD), ±0.3 V for ±20 µA, with INL within 0.5% of 
 core is a negative second-generation current conveyor (CCII−) with the offset
 compensation of Awad and Soliman ("New CMOS Realization of the CCII−", section III-B): a
 high-gain loop drives the gate of the input mirror's diode device so that the input
-pair's drains track at every X current. Supply 1.62–1.98 V, −40 to 85 °C, a power-down
-pin and READY.
+pair's drains track at every X current. The selected pad is sensed by Kelvin connection:
+its current flows through the force tap and switch into XF, and the conveyor's sense
+input XS reads the pad through RS and a sense switch that carry no current, so the X
+loop holds the pad itself at Y. Supply 1.62–1.98 V, −40 to 85 °C, a power-down pin and
+READY.
 
 ```
-           pad_esd ×4         mux4_tg                   ccii                zload
-PAD0..3 ──[D↑ D↓ R C2]─P0..3─[T-sw ×4]─ X ─┬─ XS (sense) ┌───────────┐ Z ─[15k]─ VMID
-                               ▲ EN0..3    └─ XF (force) │ M1/M2 lvt │
-Y (0.9 V) ─────────────────────┼──────────────── Y ──────│ mirror    │
-                               │                         │ class-AB  │
-                               │           VA VB ◄───────│ FCS       │
-                               │          ┌────────┐ VC ►│           │
-                               │          │ccii_oc │     └───────────┘
-                               │          └────────┘        ▲ IBCC ▲ IBOC
-CLK PD SEL1:0 ──[ seq ]── EN0..3, ENA, READY   [ bias ]─────┴──────┘  (ENA)
+           pad_esd ×4              mux4_tg                     ccii             zload
+PAD0..3 ─[D↑ D↓]─┬─ RF ─ F0..3 ─[force ×4]─┬─ XF ───────────┐  ┌──────────┐ Z ─[15k]─ VMID
+                 │              L, CFF ═══╪═ (XF to XS)    └──│ XF       │
+                 └─ RS ─ S0..3 ─[sense ×4]─┴─ XS ──────────────│ XS       │
+Y (0.9 V) ─────────────────────────────────────────────────────│ Y        │
+                                                 VA VB ◄───────│ class-AB │
+                                                ┌────────┐ VC ►│ FCS      │
+                                                │ccii_oc │     └──────────┘
+                                                └────────┘        ▲ IBCC ▲ IBOC
+CLK PD SEL1:0 ──[ seq ]── ENF0..3 ENS0..3 ENL ENA READY     [ bias ]─────┴──────┘ (ENA)
 ```
 
 Macro ports (`pin_conveyor`, spice/pin_conveyor.spice): `PAD0 PAD1 PAD2 PAD3 Y VMID Z
 CLK PD SEL0 SEL1 READY VDD VSS`. PD high = power-down. **PD must be held high until VDD
 has reached 1.62 V**: the sequencer has no power-on reset of its own. READY high = Z
 valid; it falls at once when SEL changes and returns N_READY clocks after the new pad is
-connected. Y, VMID and CLK (10 MHz) come from the chip.
+connected. Y, VMID and CLK (10 MHz ± 10 %) come from the chip.
 
 ## Results
 
