@@ -330,6 +330,40 @@ the bandwidth recorded in "pin_conveyor — design failures", note 14. An earlie
 commit ec84627, before MQ and MFL, read 45.0° and 48.8° as the worst X-loop samples at
 tt and ss 85 °C with 10 pF; as with the offset, the added devices change the draw.
 
+
+The table above is from the design before the Kelvin sense. With the Kelvin sense the
+worst crossing of the X loop is ff at −40 °C and 1.62 V with 10 pF on the pad, and the
+30-sample run there is ``signoff sim signoff/pin_conveyor.toml stab --corner ff --at
+temp=-40 --at vdd=1.62 --at cpad=1e-11 --samples 30 -j 2 --out build/lead/stab_mc``, on
+commit e7a9712 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - nominal
+     - worst of 28 samples
+     - samples stab.py could not read
+   * - X loop
+     - 66.5°
+     - 64.1° (sample 30)
+     - 7 and 27
+   * - offset loop
+     - 103.6°
+     - 102.6° (sample 30)
+     - 7 and 27
+
+In samples 7 and 27 the X loop's T encircles −1 no times in one variant (the voltage-fed
+pad at +20 µA in sample 7, at −20 µA in sample 27), where stab.py expects the two
+encirclements of two right-half-plane poles, so the script fails those runs. A kicked
+transient of the closed macro in each of them (the sample's own deck with 20 fC into XS
+at 0.2 µs, ngspice run by hand in build/lead/kick7 and kick27) decays from 536 and
+491 nA to under 0.001 nA within 10 µs, so both are stable and their T has no
+right-half-plane pole: mismatch can move the pole pair of the opened loop across the
+imaginary axis, which a fixed pole count does not follow. The 28 samples that stab.py
+reads keep at least 64.1°, against the 45° of the worst-sample budget. The fixed count is
+listed in signoff/pending.
+
 Headroom under mismatch
 -----------------------
 
