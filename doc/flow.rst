@@ -72,8 +72,9 @@ Both cells are part of the propagated clock, so the skew across u_cg is timed, a
 OpenSTA infers at u_clkin is kept. Every cell and net delay is derated by 5 %, early
 0.95 and late 1.05.
 
-Inputs are driven by a kit buf_2. The outputs carry their loads: 0.15 pF on each EN (the
-gates of one mux channel and their route), 0.6 pF on ENA (the conveyor's 0.5 pF wake-up
+Inputs are driven by a kit buf_2. The outputs carry their loads: 0.15 pF on each ENF (the
+gates of one force switch and their route), 0.05 pF on each ENS and on ENL (the small
+sense and local switches), 0.6 pF on ENA (the conveyor's 0.5 pF wake-up
 boost capacitor and its route) and 0.05 pF on READY. Every output must settle within
 half a cycle (output delay 50 ns, and 0 ns for hold). PD, SEL0 and SEL1 are
 asynchronous and enter the two-flop synchronisers rst_q, sel_m and sel_s. Their paths
@@ -85,7 +86,7 @@ Results
 -------
 
 The figures below come from ``make seq`` from an empty build/flow and build/seq on the
-sources of commit 5229292 (run F1), read from that run's final database
+sources of commit bd8b273 with NUM_CORES=2 (run F2), read from that run's final database
 (6_final.odb with the OpenRCX parasitics, one extraction for both corners), its reports
 and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt).
 
@@ -96,11 +97,11 @@ and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt
      - worst setup slack
      - worst hold slack
    * - slow (ss_n40C_1v60)
-     - 9.692 ns, sel_m[1] D (the 10 ns bound on SEL)
-     - 0.423 ns, cnt[4] RESET_B
+     - 9.705 ns, sel_m[0] D (the 10 ns bound on SEL)
+     - 0.524 ns, cnt[2] RESET_B
    * - fast (ff_n40C_1v95)
-     - 9.915 ns, sel_m[1] D
-     - 0.105 ns, state[1] D
+     - 9.922 ns
+     - 0.1275 ns, sel_s[1] D
 
 .. list-table::
    :header-rows: 1
@@ -116,28 +117,29 @@ and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt
    * - max slew and max capacitance violations
      - 0 and 0
    * - standard cells (taps and fill aside)
-     - 102, 931 µm² (the Liberty's cell areas)
+     - 111, 1021 µm² at 51 % utilisation; 16 flops and the clock gate
    * - of which clock tree buffers, placement repair buffers, hold buffers
-     - 0, 6, 7 (dlygate4sd3)
-   * - tap and fill cells
-     - 25 and 156
+     - 0, 7, 4
+   * - tap cells
+     - 27
    * - die
-     - 45.68 × 45.68 µm
+     - 48.4 × 48.4 µm
    * - transistors in build/seq/seq.spice (the kit's SPICE cells)
-     - 1048
-   * - run time of ``make seq``, 8-core machine shared with three ngspice runs
+     - 902
+   * - run time of ``make seq``, NUM_CORES=2
      - 73 s
 
-doc/seq_layout.png shows the routed block of run F1 (``make seq-png``).
+doc/seq_layout.png shows the routed block of run F2 (``make seq-png``).
 
 .. image:: seq_layout.png
 
 The synthesised netlist that the benches used before had 61 cells and 799 transistors.
 The routed one is larger by the buffers and upsized gates that drive the outputs' loads
 within the Liberty's slew and capacitance limits, by the hold buffers, and by ABC's own
-sizing. The kit's Liberty at ff_100C_1v95 sums the 102 cells' leakage to 1122 nW, or
-0.58 µA at 1.95 V, against 832 nW for the 61 cells (the power-down row's figure comes
-from the transistor models, see below).
+sizing. The kit's Liberty at ff_100C_1v95 sums the 111 cells' leakage to 1207 nW, or
+0.62 µA at 1.95 V, against 1122 nW for the 102 cells of run F1 and 832 nW for the 61
+cells of the synthesised netlist. The power-down row's figure comes from the transistor
+models (see below).
 
 Netlists of the benches
 -----------------------
@@ -148,7 +150,8 @@ database against the kit's CDL masters (sky130_fd_sc_hd.cdl), so each instance's
 follow the kit's subcircuit, whose order the kit's SPICE library shares. The writer
 leaves the fill cells out and keeps the tap cells, which contain no device. It lists the
 ports in the database's order, alphabetical with the supplies last, so run.sh puts the
-``.SUBCKT`` line into the order ``CLK PD SEL0 SEL1 EN0 EN1 EN2 EN3 ENA READY VDD VSS``,
+``.SUBCKT`` line into the order ``CLK PD SEL0 SEL1 ENF0 ENF1 ENF2 ENF3 ENS0 ENS1 ENS2
+ENS3 ENL ENA READY VDD VSS``,
 in which spice/pin_conveyor.spice and the benches connect it, after checking that the
 writer's ports are exactly these. Nothing else in the writer's output is changed. run.sh
 also fails when CLK drives anything but u_clkin, because a buffer ahead of the gate
@@ -182,9 +185,11 @@ of each, the physical-only cells aside.
      - err_pct 0.144, 0.319 and 0.106
      - as above
 
-These runs use the netlist of run F1, without a clock tree. The planted fault
-seq_ready_late, which signoff applies to a copy of the project and rebuilds with
-``make seq``, gives 66 failures in the netlist run of the logic bench (CI).
+The figures of the table above are from runs on the netlist of run F1, before the
+sense and local-switch enables; the benches now run on run F2's, without a clock tree,
+and their figures are in the datasheet. The planted fault seq_ready_late, which signoff
+applies to a copy of the project and rebuilds with ``make seq``, gives 70 failures in the
+netlist run of the logic bench (run on bd8b273, outside CI).
 
 The flow bench
 --------------
