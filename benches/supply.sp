@@ -18,8 +18,8 @@ rm msrc mid1 100
 vmp mid1 VMID 0
 vzp Z zc 0
 czadc zc 0 1p
-* pad 0, the selected one, at zero input until the conveyance check at 9.2 us
-vs0 s0 0 PWL(0 0.9 9.2u 0.9 9.202u 1.13)
+* pad 0, the selected one, at zero input until the conveyance check at 9.6 us
+vs0 s0 0 PWL(0 0.9 9.6u 0.9 9.602u 1.13)
 vp0 s0 s0b 0
 rs0 s0b PAD0 10k
 cp0 PAD0 0 2p
@@ -52,7 +52,7 @@ xdut PAD0 PAD1 PAD2 PAD3 Y VMID Z CLK PD SEL0 SEL1 READY VDD VSS pin_conveyor
 
 .control
 set num_threads=1
-tran 1n 11.1u 0 5n
+tran 1n 11.5u 0 5n
 * sentinels: a failed meas leaves these, and the checks below fail the run
 let m_pd = 1
 let m_tr = -1
@@ -64,7 +64,7 @@ if (m_pd = 1) or (m_tr = -1)
 end
 let t_on1 = m_tr + 0.2u
 let t_on2 = t_on1 + 1u
-if t_on2 > 9.2u
+if t_on2 > 9.6u
   echo supply: FAIL: READY rises too late for a whole active window in the record
   quit 1
 end
@@ -85,9 +85,9 @@ end
 * the channel conveys: +20 uA (nominal) at the pad, I(Z) within 10% of -I(PAD)
 let m_ip = 0
 let m_iz = 0
-meas tran m_ip avg i(vp0) from=10.6u to=11.1u
+meas tran m_ip avg i(vp0) from=11u to=11.5u
 let izz = i(vmp) - i(vzp)
-meas tran m_iz avg izz from=10.6u to=11.1u
+meas tran m_iz avg izz from=11u to=11.5u
 if m_ip < 10e-6
   echo supply: FAIL: the channel does not convey: I(PAD) $&m_ip A at the +20 uA check
   quit 1

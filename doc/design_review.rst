@@ -4,7 +4,9 @@ pin_conveyor — design review table
 
 The plan was reviewed twice before design work began (R1–R9, then S1–S4), and the first
 cut was reviewed from its netlists and runs (D1–D9). The project's own findings, met
-while building, are O1–O7. Each row gives the failing case, its severity, the fix or the
+while building, are O1–O10. The second phase's plan was reviewed by reading (K1–K5), and
+the drawn core from its netlists, benches and layouts (E1–E10); K2 and K3 belong to the
+voltage mode and to the whole macro drawn, and get their rows with those steps. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the current result.
 
 Severity: high means a binding row fails or the macro can fail in use; medium means a
@@ -118,7 +120,7 @@ figures name their run.
      - high
      - wider followers; after extraction, C1 and C2 at 28 × 28 µm, CRD and CRDR across RD and RDR, the diamond nets drawn apart; pad resistor 1.5 kΩ (see O5)
      - rows ``x_loop_pm``, ``oc_loop_pm`` on the extracted core; ``stab`` with 30 samples at tt and at ss 85 °C (doc/mismatch.rst)
-     - met: 45.2° at ss, 10 pF (CI); under mismatch the worst of 30 samples reads 45.4° (tt, 10 pF) and 49.1° (ss 85 °C, 10 pF) (doc/mismatch.rst)
+     - met at the three corners before the Kelvin sense (45.2° at ss, 10 pF, CI on 656bc5e), but missed at ff −40 °C 1.62 V on the extracted core (41.99°), which the crossing runs on the schematic had not shown; closed by E1
    * - D4
      - Each off pad leaks about 4 µA at ff 85 °C through the mux's pad-side LVT PMOS
      - high
@@ -184,7 +186,7 @@ figures name their run.
      - high
      - pad resistor 1.5 kΩ; a lower X-port impedance at 5 MHz (more follower current, or a faster X loop with its second pole moved out) would widen both margins
      - rows ``bandwidth`` and ``x_loop_pm`` on the extracted core; crossings
-     - met with under 1% and 0.3° to spare at ss (CI)
+     - met at the three corners before the Kelvin sense, with under 1% and 0.3° to spare at ss (CI on 656bc5e); the trade is gone with the Kelvin sense, which takes the damping out of the series path (E1)
    * - O6
      - The extracted core lost 14° of X-loop margin against the schematic
      - high

@@ -5,7 +5,7 @@
 
 module seq #(
     parameter int N_BIAS  = 26,  // >= 2
-    parameter int N_READY = 20   // >= 1
+    parameter int N_READY = 24   // >= 1
 ) (
     input  logic CLK,
     input  logic PD,

@@ -9,7 +9,7 @@ module seq_tb;
 
     // Counts of the design under test: rtl/seq.sv's defaults, which the synthesis keeps.
     localparam int N_BIAS     = 26;
-    localparam int N_READY    = 20;
+    localparam int N_READY    = 24;
     localparam int T_CLK      = 100;   // ns
     localparam int MAX_CYCLES = 3000;  // time-out of the whole bench
     localparam int T_SETTLE   = 10;    // ns, outputs held this long count as settled
