@@ -217,6 +217,26 @@ Benches and measurement
     netlist and 286 µA at tt on the Kelvin netlist: the pad and its sensor (2 pF plus the
     macro's own load) are charged from the source level to Y through the closing switch.
     None: the charge is the sensor's, and the datasheet gives the figure.
+49. **READY before a valid Z at the fast end of the clock.** In CI on a clean clone of
+    30e4051 the wake bench at ss with +20 µA failed its own check at the fast end of the
+    clock tolerance (90 ns): READY rose 4.248 µs after PD fell, Z was valid at 4.299 µs.
+    After the connect, I(Z) closed the last 2 % of its step with a time constant of about
+    0.7 µs (build/signoff/pin_conveyor/spec/wake/ss/wake_fast.dat of that run); the
+    source of the tail was not isolated. At the slow end (110 ns) Z was valid at
+    4.58 µs and READY at 5.19 µs. Fix: N_READY 24 in place of 20, which moves READY four
+    clocks later (0.36 µs at the fast end); the wake-up row times Z, not READY.
+50. **The noise bench's resistor check after the Kelvin sense.** The check that the pad's
+    series resistor makes its thermal noise read 0.00016 of it at tt (``signoff sim
+    benches/blocks/noise.toml noise``), because RF now sits inside the X loop, which
+    cancels its noise. Fix: the check is made on the sense resistor RS (three units of
+    the Z load), whose noise voltage reaches Z with the source's gain; it reads 0.990 and
+    0.989 of 4kT·RS at tt and ss (RS taken as three times the Z transimpedance at 1 kHz).
+51. **stab.py's fixed pole count under mismatch.** In 30 samples at ff −40 °C 1.62 V with
+    10 pF, two samples failed stab.py's Nyquist test (no encirclement of −1 where two
+    right-half-plane poles need two), while a kicked transient of each decayed (doc/
+    mismatch.rst). Mismatch can move the opened loop's pole pair across the imaginary
+    axis. Not fixed: the script takes the pole count as given, and the case is listed
+    in signoff/pending.
 
 Layout
 ------
