@@ -174,7 +174,7 @@ Sequencing
 
 The sequencer counts rising CLK edges. E0 is the second edge after PD falls, at which
 the reset synchroniser releases. The counts are the parameters N_BIAS = 26 and N_READY =
-20 of rtl/seq.sv.
+24 of rtl/seq.sv.
 
 .. list-table::
    :header-rows: 1
@@ -195,23 +195,25 @@ the reset synchroniser releases. The counts are the parameters N_BIAS = 26 and N
      - E0 + 27
      - 2.8 to 2.9 µs
    * - READY rises
-     - E0 + 46
-     - 4.7 to 4.8 µs
+     - E0 + 50
+     - 5.1 to 5.2 µs
 
-READY rises at the 48th rising edge after PD falls (2 + 26 + 20), that is, 47 to 48
-clock periods later. In the wake testbench PD falls 23 ns before a rising edge and
-READY rises 4.727 µs later at tt, ss and ff, with Z within 0.5% of its final value
-before it (see results). In the main testbench PD falls 50 ns before an edge and READY
-rises 4.752 µs later at tt, ss and ff (CI).
+READY rises at the 52nd rising edge after PD falls (2 + 26 + 24), that is, 51 to 52
+clock periods later: 4.6 to 4.7 µs at the fast end of the clock tolerance (11.1 MHz) and
+5.6 to 5.7 µs at the slow end (9.09 MHz). Z is valid before READY at both ends and at
+every corner (wake testbenches, see results). Note that at the slow end of the clock
+READY comes later than the 5 µs of the wake-up row, which times Z, not READY. In the main
+testbench PD falls 50 ns before an edge and READY rises 5.13 µs later (10 MHz).
 
 A change of SEL while READY is high is handled as follows. READY falls at once, without
 a clock, while the SEL pins differ from the latched selection. SEL passes a two-flop
 synchroniser, so at the 3rd rising edge after the change the old pair opens and L
 closes, at the 4th the new selection is latched, and at the 5th the new pair closes. L
 opens at the 6th (make before break). No pair is closed for two clock periods in between
-(break before make). READY returns N_READY = 20 edges after the new pair closes, at the 25th edge after the change, about 2.45 µs at 10 MHz (2.451 to 2.452 µs
-in the main testbench, CI). A SEL that moves again in this time restarts the break, so the channel always
-ends on the last selection. During the bias count the mux is open anyway, and a SEL
+(break before make). READY returns N_READY = 24 edges after the new pair closes, at the
+29th edge after the change, about 2.85 µs at 10 MHz (2.833 µs in the main testbench at
+ss). A SEL that moves again in this time restarts the break, so the channel always ends
+on the last selection. During the bias count the mux is open anyway, and a SEL
 change only updates the latched selection.
 
 Results

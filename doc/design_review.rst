@@ -60,7 +60,7 @@ figures name their run.
      - high
      - ``stab`` with Tian's probe at cpad 0, 2 and 10 pF; ``ac`` with the pad's 10 pF
      - rows ``x_loop_pm``, ``oc_loop_pm``, ``bandwidth``
-     - met: X loop 45.2° (ss, 10 pF), offset loop 62.3° (ff, 2 pF), bandwidth 5.05 MHz (ss) (CI)
+     - met with the Kelvin sense: X loop 68.6° (ss, 10 pF), offset loop 100.9° (ff, 10 pF), bandwidth 6.36 MHz (ss) (CI on 30e4051); the peak is the project's row transfer_peak, 0.82 dB worst at ff −40 °C 1.62 V
    * - R7
      - Z offset under mismatch had no share
      - high
@@ -174,7 +174,7 @@ figures name their run.
      - medium
      - none: the swing of VC over the full scale is about 2.4 mV, so VA − VB tracks to about 43 µV, and the rows the amplifier serves (xy_offset, z_offset, inl) are met
      - stretch row ``oc_gain`` of signoff/ccii_oc.toml; three attempts, each ``signoff sim signoff/ccii_oc.toml ccii_oc_block --corner ss --schematic`` on an edited copy of spice/ccii_oc.spice (vcm 1.1 V): the loads MPA, MPB at 4/8 µm; the pair at 8/4 µm as well; PMOS cascodes on the loads on top of both
-     - 32.6 dB worst (ss) (CI); the attempts read 33.6, 40.0 and 40.6 dB: the pair's output resistance bounds the gain, and an NMOS cascode above the pair would need VC above about 1.35 V at vcm 1.1 V, where the mirror M3/M4 needs VC near 1.0 V at 1.62 V; 60 dB needs a second stage inside the nested loops; listed in signoff/pending
+     - 30.3 dB worst (ss), as the least gain since E9 (CI on 5b8bf47; 32.6 dB as the row read before); the attempts read 33.6, 40.0 and 40.6 dB: the pair's output resistance bounds the gain, and an NMOS cascode above the pair would need VC above about 1.35 V at vcm 1.1 V, where the mirror M3/M4 needs VC near 1.0 V at 1.62 V; 60 dB needs a second stage inside the nested loops; listed in signoff/pending
    * - O4
      - The upper cascodes' regulation loop runs on 0.16 µA into CCP: Z settles with a 0.45 µs tail after a current step, READY came before Z was valid at ss, and after a pull of the pad to VDD the channel takes about 8 µs to recover
      - high
@@ -204,19 +204,97 @@ figures name their run.
      - medium
      - none yet: the 1:1 replicas of D2 add about 41 µA at tt, and the beta-multiplier bias rises 2.2 times from ss to ff (6.71 to 14.9 µA) against the 1.7 that the budget assumed; a bias with less process spread is the lever
      - ``supply`` at ff (printed beside the pd_current row)
-     - 272.7 µA (CI); listed in signoff/pending
+     - 272.8 µA (CI on 5b8bf47), now the project's row active_current_ff; listed in signoff/pending. The 200 µA margin at tt is met (180.9 µA)
    * - O9
      - The whole-macro transients on the routed sequencer ran three times slower than on the synthesised netlist: the main bench at tt did not finish within signoff's 30 minutes, and CI ran over its 30-minute aim
      - medium
      - CTS on the CLK port net alone, so no clock tree; KLU in main, wake and supply; main's pads driven by current sources with 1 MΩ, without a calibration transient (failures, notes 36 and 37)
      - ``.ci/run`` on a clean clone; ``signoff sim signoff/pin_conveyor.toml main`` at each corner
-     - main 1194, 1250 and 1625 s at tt, ss and ff, three at once, outside CI; CI on 656bc5e 28.9 min, with main 17.4, 17.9 and 21.0 min
+     - main 1194, 1250 and 1625 s at tt, ss and ff, three at once, outside CI; CI on 656bc5e 28.9 min, with main 17.4, 17.9 and 21.0 min; since K4 main is 13.5 µs (CI on 5b8bf47: 24.0 min in all)
    * - O10
      - The specification's four planted faults: two in circuits, one in the layout, one in the logic
      - high
-     - mux_en_polarity (the mux's shunt switch with its gate drives swapped) against ``gain_error``; mzn_short_length (the 16 lower Z cascodes at L = 0.15 µm in schematic and layout) against ``model_gain``; bias_spare_as_output (bias's end dummy drawn as a fifth IBCC unit) against LVS of signoff/bias.toml; seq_ready_late against ``seq_bench``
+     - mux_en_polarity (the mux's shunt PMOS with its gate drive swapped) against ``gain_error``; mzn_short_length (the 16 lower Z cascodes at L = 0.15 µm in schematic and layout) against ``model_gain``; bias_spare_as_output (bias's end dummy drawn as a fifth IBCC unit) against LVS of signoff/bias.toml; seq_ready_late against ``seq_bench``; with the Kelvin sense, sense_after_rf (each pad cell's sense resistor starting at the force tap) against ``pad_voltage``
      - the faults of signoff/pin_conveyor.toml and signoff/bias.toml, in CI
-     - all four caught (CI): gain_error 4.57, 4.20 and 5.69 % at tt, ss and ff; model_gain 1.088 % at ss; seq_bench 66 failures; LVS: XMOC1 W = 32 in the schematic against 40 in the layout
+     - all five caught (CI on 5b8bf47): gain_error 7.28 to 7.78 %; pad_voltage 3.88 to 4.68 mV; model_gain 1.096 % at ss; seq_bench 70 failures; LVS of bias
+   * - E1
+     - X-loop margin missed at ff −40 °C 1.62 V on the extracted core (41.99° at 10 pF, current-fed pad), a crossing that the locked corners do not visit; doc/crossings.rst claimed every row met at every crossing from schematic runs, where extraction costs about 8°
+     - high
+     - the X port reworked with the Kelvin sense (E2, K1, K5 and the notes 43 to 48 of the design failures); the crossings are rows of the project's configuration (x_loop_margin, oc_loop_margin, bandwidth_margin, transfer_peak, with their tt rows) and ``make crossings`` runs the core as extracted
+     - the project's rows at ss and ff, −40 and 85 °C, 1.62 and 1.98 V, and tt at −40 and 85 °C, each with 0, 2 and 10 pF (stab) or 10 pF (ac), extracted core; ``make crossings`` (doc/crossings.rst)
+     - met at every crossing (CI on 30e4051, extracted core): X loop 66.5° worst (ff −40 °C 1.62 V, 10 pF; 41.99° before), offset loop 99.8° worst, bandwidth 6.36 MHz worst (ss −40 °C 1.62 V), peak 0.82 dB worst (ff −40 °C 1.62 V); ``make crossings`` on 850c3d1: every row met, rail_pull's own check refused at two crossings (listed in signoff/pending)
+   * - E2
+     - The pad had no capacitance of its own in the schematic: 0.3 pF more on the pin failed the bandwidth at ss
+     - high
+     - pad_esd carries its primary diodes at 2 × 80 µm² each way, the force and sense resistors with their clamps and a pad wiring estimate (MIM 4 × 4 µm); the mux's off switches hang on the force and sense taps
+     - mux block bench, pin capacitance (cpin_ff) at ff and ss; every row is judged with it
+     - 343 and 391 fF at ff 85 °C with the off pad at VDD and at 0 V, 481 fF at ss (mux bench, schematic, e7a9712), under the 1 pF budget
+   * - E3
+     - X-loop margin under mismatch had been run only at tt and ss 85 °C
+     - medium
+     - ``stab`` with 30 samples at the worst crossing after the rework (ff −40 °C 1.62 V, 10 pF)
+     - ``signoff sim signoff/pin_conveyor.toml stab --corner ff --at temp=-40 --at vdd=1.62 --at cpad=1e-11 --samples 30`` (doc/mismatch.rst)
+     - the 28 samples that stab.py reads keep 64.1° (X loop) and 102.6° (offset loop) against 66.5° and 103.6° nominal (e7a9712); two samples fail stab.py's fixed pole count but their kicked transients decay (listed in signoff/pending)
+   * - E4
+     - The slow tail is on the negative side, and wake-up was shown only at +20 µA
+     - medium
+     - wake at −20 µA as a second bench and row (``wake_neg``, ``wakeup_neg``); a step bench of either sign (``step``, row ``settling``); the upper cascodes' standing current at −20 µA was not changed, because the step settles within the budget without a redraw of ccii
+     - ``wake``, ``wake_neg``, ``step`` at every corner
+     - wakeup_neg 3.75 µs at ss (CI on 30e4051); settling 0.63 µs at ss, 0.32 at tt, 0.23 at ff (CI); wakeup 4.58 µs at ss, +20 µA, slow end of the clock (CI on 5b8bf47)
+   * - E5
+     - stab assumed two right-half-plane poles of Tian's T for every variant and corner, unmeasured
+     - medium
+     - benches/blocks/loop_poles.sp kicks each stab variant closed and with either loop opened; stab.py prints the low-side gain margin at the +180° crossing (x_gm_low_db, oc_gm_low_db)
+     - ``signoff sim benches/blocks/loop_poles.toml loop_poles`` at tt and ff −40 °C 1.62 V; ``stab``
+     - two right-half-plane poles in every variant at 0, 2 and 10 pF, both loops, at tt and ff −40 °C 1.62 V (old netlist, 1bba23c): every stab table encircles −1 twice and every closed-loop kick decays; low-side margin 41.3 to 41.7 dB (X) and 14.5 dB (offset loop) at tt
+   * - E6
+     - ac.sp, stab.sp and headroom.sp lacked the reset that O7 put into transfer.sp and offset.sp
+     - low
+     - a reset before each analysis
+     - the three benches in CI
+     - done
+   * - E7
+     - main.sp drove its pads from current sources with 1 MΩ, not through 10 kΩ and 2 pF
+     - medium
+     - voltage sources through 10 kΩ with 2 pF on each pad; I(Z) is compared with the measured I(PAD)
+     - ``main`` (rows ``function_tt``, ``function``)
+     - function 0.479 % at ss, 0.254 % at tt, 0.179 % at ff (CI on 30e4051)
+   * - E8
+     - startup.sp ramped ENA with VDD, so its supply-ramp case read 0 and timed nothing
+     - medium
+     - ENA held low through the ramp and raised 100 ns after VDD crosses 1.62 V, as the sequencer's second edge after PD falls at the earliest; startup.py fails a record whose ENA is high before the crossing
+     - ``startup`` (row ``bias_startup``) and its tests
+     - bias_startup 0.385 µs at ss, the ramp case now timing the bias's start (CI on 30e4051)
+   * - E9
+     - ``oc_gain`` took the largest gain of its sweep, and ccii_block.sp took abs() of the Z current change, so a negative Z output resistance would pass
+     - low
+     - the least gain where the conveyor holds VC (VDD − 1 V to VDD − 0.8 V); the Z output resistance keeps its sign
+     - signoff/ccii_oc.toml (stretch row ``oc_gain``), signoff/ccii.toml (row ``z_output_resistance``)
+     - oc_gain 30.3 dB at ss (the least, stretch, listed); z_output_resistance met on the drawn ccii (CI)
+   * - E10
+     - READY comes by clock count, with no stated clock tolerance; the measurement scripts opened with usage summaries
+     - low
+     - the datasheet states 10 MHz ± 10 %; ``wake`` and ``wake_neg`` run at the slow end (110 ns), which the rows read, and at the fast end (90 ns), where READY before a valid Z fails the run; the scripts' headers cut
+     - ``wake``, ``wake_neg``
+     - at ss and +20 µA the fast end first gave READY 0.05 µs before Z was valid (CI on 30e4051, failure note 49); with N_READY 24 READY follows Z by 0.31 µs there (CI on 5b8bf47: Z valid 4.30 µs, READY 4.61 µs)
+   * - K1
+     - With XF and XS split, the X loop has no DC path while no pad is connected, so ccii_oc winds up during the bias count and in the break of a SEL change, and XF jumps into the sensor at each connect
+     - high
+     - the local switch L in mux4_tg joins XF to XS while ENL is high; the sequencer holds ENL high in power-down, BIAS and BREAK and drops it one edge after a pair has closed (make before break); seq_tb checks it
+     - ``wake`` and ``wake_neg`` at ss (rows ``wakeup``, ``wakeup_neg``); ``main`` prints the pad's current at each connect (connect_ua); ``seq_tb``
+     - L closed from power-down until one edge after the pair closes (seq_tb, 0 failures); in main at tt VC settles 1.8 µs after ENA and holds 0.912 V until the connect, which moves it 33 mV (e809466); connect_ua 175 to 377 µA at ss and ff (CI on 30e4051), the sensor's charge
+   * - K4
+     - The CI-time plan did not add up: three split whole-macro runs each paying a power-up
+     - medium
+     - one main run a corner (power-up on a 0.5 µs ramp, 1 µs steps, the SEL change, 13.5 µs); the overloads and rail pulls on the analog part without the clock (``rail_pull``, project row)
+     - ``.ci/run`` on a clean clone
+     - one main run a corner of 13.5 µs, 0.57 to 0.68 min a simulated µs (ngspice's analysis time) on the 8-core machine with the other runs beside it (CI on 30e4051); CI 26.1 min on 30e4051, then 24.0 min on 5b8bf47 with the wake at −20 µA started beside the locked rows' runs
+   * - K5
+     - Rx at the pad of 2 Ω would need about 61 dB of X-loop gain with a sign left to mismatch
+     - medium
+     - Rx at the pad printed, not budgeted; the pad voltage itself is a project row (``pad_voltage``, 1 mV)
+     - ``transfer`` prints rx_pad_ohm and vpad_mv
+     - rx_pad_ohm 6.36, 11.9 and 4.47 Ω at tt, ss and ff; pad_voltage 0.345, 0.424 and 0.319 mV (CI on 30e4051)
 
 D9: leakage of one kit flop
 ---------------------------

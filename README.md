@@ -34,43 +34,63 @@ connected. Y, VMID and CLK (10 MHz ± 10 %) come from the chip.
 
 ## Results
 
-CI made these figures: `.ci/run` on a clean clone of commit 656bc5e with an empty HOME,
-2026-12-25, 28.9 min (1731 s) on the 8-core machine. Its verdicts: SIGNOFF PASS for the
-three drawn blocks' configurations and SIGNOFF PASS for the whole macro. The main bench,
-one transient of the whole macro with its 10 MHz clock, is the longest part: 17.4, 17.9
-and 21.0 min at tt, ss and ff, the three at once. Since then only the documents, the
-pending list, comments and the model's test records (fewer digits) changed. The conveyor core (ccii,
-ccii_oc and bias) is simulated as extracted from its layout, capacitance only. The pad
-cells, the mux and the Z load are simulated from their schematics, and the sequencer from
-the routed netlist that the OpenROAD flow writes (doc/flow.rst). "Worst" is taken over
-the corners that the row names (tt 1.8 V 27 °C; ss 1.62 V −40 °C, high R and C; ff
-1.98 V 85 °C, low R and C) and over the row's `at` values.
+CI made these figures: `.ci/run` on a clean clone of commit 5b8bf47 with an empty HOME,
+2026-12-26, 24.0 min (1440 s) on the 8-core machine, exit 0. Its verdicts: SIGNOFF PASS
+for the three drawn blocks' configurations, and SIGNOFF OPEN for the whole macro, whose
+one failing row (active_current_ff, a project row) is listed in signoff/pending, so the
+macro is not signed off. The conveyor core (ccii, ccii_oc and bias) is simulated as
+extracted from its layout, capacitance only. The pad cells, the mux, the Z load and the
+networks of the analog top (CFF and the X-loop zero) are simulated from their schematics,
+and the sequencer from the routed netlist that the OpenROAD flow writes (doc/flow.rst).
+"Worst" is taken over the corners that the row names (tt 1.8 V 27 °C; ss 1.62 V −40 °C,
+high R and C; ff 1.98 V 85 °C, low R and C) and over the row's `at` values. Since that
+run only the documents, the datasheet's plots and the pending list changed.
 
-| row | limit | worst figure | where | view | status |
-|---|---|---|---|---|---|
-| inl | ≤ 0.5 % of 40 µA | 0.0403 % | ss | extracted core | met |
-| z_offset (85 °C, off pads at 0 and VDD) | ±100 nA | −12.7 nA | ss | extracted core | met |
-| z_offset_mismatch (30 samples at tt, mean ∓ 3σ) | ±400 nA | −271.5 and +309.5 nA | tt | extracted core | met; also met at ss and ff (doc/mismatch.rst) |
-| xy_offset | ≤ 1 mV | 0.332 mV | ss | extracted core | met |
-| bandwidth (10 pF, −20/0/+20 µA) | ≥ 5 MHz | 5.05 MHz | ss | extracted core | met |
-| wakeup | ≤ 5 µs | 4.26 µs (READY at 4.73 µs) | ss | extracted core | met |
-| pd_current (CLK running) | ≤ 1 µA | 0.0273 µA | ff 85 °C | extracted core | met |
-| active_current | ≤ 250 µA | 180.9 µA | tt | extracted core | met |
-| function_tt (whole macro) | ≤ 1 % | 0.144 % | tt | extracted core | met |
-| function | ≤ 1 % | 0.319 % | ss | extracted core | met |
-| x_loop_pm (0, 2, 10 pF; voltage- and current-fed pad, mux open) | ≥ 45° | 45.2° | ss, 10 pF | extracted core | met |
-| oc_loop_pm (same variants) | ≥ 45° | 62.3° | ff, 2 pF | extracted core | met |
-| bias_startup | ≤ 2 µs | 0.284 µs | ss | extracted core | met |
-| model_gain (model against transistors) | ≤ 0.5 % | 0.0765 % | ss | model, extracted core | met |
-| seq_bench (Icarus, routed netlist) | 0 failures | 0 | — | routed netlist | met |
-| seq_reset | 0 unknown outputs | 0 | — | routed netlist | met |
-| seq_slack (slow and fast, 5 % derate) | ≥ 0 ns | 0.105 ns (fast hold) | — | routed layout | met |
-| seq_route | 0 violations | 0 | — | routed layout | met |
-| pad_voltage_error (reported) | — | 44.9 mV | ss | extracted core | reported |
-| gain_error (project row) | ≤ 1 % | 0.330 % | ss | extracted core | met |
-| headroom (project row, ss −40 and 85 °C) | ≥ 50 mV | 53.8 mV | ss −40 °C | extracted core | met |
-| gain_error_mismatch (stretch) | ≤ 1 % | 0.263 % | tt, 30 samples | extracted core | met |
-| thd (stretch) | ≤ −66 dBc | −68.6 dBc | ss | model | met |
+The specification's rows:
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| inl | ≤ 0.5 % of 40 µA | 0.0400 % | ss | met |
+| z_offset (85 °C, off pads at 0 and VDD) | ±100 nA | −12.8 nA | ss | met |
+| z_offset_mismatch (30 samples at tt, mean ∓ 3σ) | ±400 nA | −268.5 and +289.2 nA | tt | met |
+| xy_offset | ≤ 1 mV | 0.422 mV | ss | met |
+| bandwidth (10 pF, −20/0/+20 µA) | ≥ 5 MHz | 6.36 MHz | ss | met |
+| wakeup (+20 µA, slow end of the clock) | ≤ 5 µs | 4.58 µs (READY at 5.63 µs) | ss | met |
+| pd_current (CLK running) | ≤ 1 µA | 0.0817 µA | ff 85 °C | met |
+| active_current | ≤ 250 µA | 180.9 µA | tt | met |
+| function_tt (whole macro) | ≤ 1 % | 0.254 % | tt | met |
+| function | ≤ 1 % | 0.479 % | ss | met |
+| x_loop_pm (0, 2, 10 pF; voltage- and current-fed pad, pairs open with L closed) | ≥ 45° | 68.6° | ss, 10 pF | met |
+| oc_loop_pm (same variants) | ≥ 45° | 100.9° | ff, 10 pF | met |
+| bias_startup | ≤ 2 µs | 0.385 µs | ss | met |
+| model_gain (model against transistors) | ≤ 0.5 % | 0.0785 % | ss | met |
+| seq_bench (Icarus, routed netlist) | 0 failures | 0 | — | met |
+| seq_reset | 0 unknown outputs | 0 | — | met |
+| seq_slack (slow and fast, 5 % derate) | ≥ 0 ns | 0.127 ns (fast hold) | — | met |
+| seq_route | 0 violations | 0 | — | met |
+| pad_voltage_error (reported) | — | 0.424 mV | ss | reported |
+| gain_error_mismatch (stretch) | ≤ 1 % | 0.263 % | tt, 30 samples | met |
+| thd (stretch, model) | ≤ −66 dBc | −68.6 dBc | ss | met |
+
+The project's rows, in the same run:
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| gain_error | ≤ 1 % | 0.332 % | ss | met |
+| headroom (ss, −40 and 85 °C) | ≥ 50 mV | 53.8 mV | ss −40 °C | met |
+| pad_voltage (Kelvin sense) | ≤ 1 mV | 0.424 mV | ss | met |
+| x_loop_margin (ss and ff at −40/85 °C and 1.62/1.98 V; 0, 2, 10 pF) | ≥ 50° | 66.5° | ff −40 °C 1.62 V, 10 pF | met |
+| x_loop_margin_tt (−40 and 85 °C) | ≥ 50° | 67.5° | tt −40 °C, 10 pF | met |
+| oc_loop_margin (as x_loop_margin) | ≥ 50° | 99.8° | ff −40 °C 1.98 V, 10 pF | met |
+| oc_loop_margin_tt | ≥ 50° | 102.4° | tt −40 °C, 2 pF | met |
+| bandwidth_margin (10 pF, the same crossings) | ≥ 6 MHz | 6.36 MHz | ss −40 °C 1.62 V | met |
+| bandwidth_margin_tt | ≥ 6 MHz | 10.5 MHz | tt −40 °C | met |
+| transfer_peak (10 pF, the same crossings) | ≤ 1 dB | 0.82 dB | ff −40 °C 1.62 V | met |
+| settling (±20 µA step, 0.5 %) | ≤ 1 µs | 0.631 µs | ss | met |
+| rail_pull (±40 µA, pad pulled to each rail, then −20 µA) | ≤ 1 % | 0.991 % | ss | met |
+| wakeup_neg (−20 µA, slow end of the clock) | ≤ 5 µs | 3.75 µs | ss | met |
+| active_current_margin | ≤ 200 µA at tt | 180.9 µA | tt | met |
+| active_current_ff | ≤ 250 µA at ff | 272.8 µA | ff | unmet, listed in signoff/pending |
 
 The drawn blocks' own configurations, in the same run (DRC in KLayout and Magic, LVS in
 Magic and netgen, each row on the extracted block):
@@ -79,37 +99,43 @@ Magic and netgen, each row on the extracted block):
 |---|---|---|---|---|---|
 | signoff/ccii.toml | z_output_resistance | ≥ 15 MΩ | 16.0 MΩ (ff) | clean, match | SIGNOFF PASS |
 | signoff/ccii_oc.toml | oc_current | ≤ 20 µA | 2.58 µA (ff) | clean, match | SIGNOFF PASS |
-| signoff/ccii_oc.toml | oc_gain (stretch) | ≥ 60 dB | 32.6 dB (ss) | | unmet, listed in signoff/pending |
+| signoff/ccii_oc.toml | oc_gain (stretch, least gain) | ≥ 60 dB | 30.3 dB (ss) | | unmet, listed in signoff/pending |
 | signoff/bias.toml | bias_current | 5.5–17 µA | 6.71 to 14.9 µA | clean, match | SIGNOFF PASS |
 
 Figures printed beside the rows, from the same run:
 
 | figure | value | where |
 |---|---|---|
-| rx_ohm, slope of V(X) against I(PAD) | 7.66 Ω | worst over tt, ss, ff |
+| rx_pad_ohm, slope of V(PAD) against I(PAD) | 11.9 Ω (6.36 at tt, 4.47 at ff) | ss |
 | Z window, vz_min to vz_max over ±20 µA | 0.480 to 1.140 V | ss |
-| active current at ff (the architecture's budget there is 250 µA) | 272.7 µA | ff; listed in signoff/pending |
-| off-pad current of an unselected pad, either rail | 0.85 nA | ff 85 °C 1.62 V (mux block bench, schematic, `make crossings`) |
+| READY after PD falls, fast and slow end of the clock | 4.61 and 5.57 to 5.63 µs | tt, ss, ff |
+| SEL change to READY (main) | 2.83 µs | tt, ss |
+| pad current at a connect (main, connect_ua) | 175 to 378 µA for under 200 ns | ss to ff |
+| main, ngspice's analysis time a simulated µs | 0.61, 0.67, 0.70 min | tt, ss, ff |
 
-The power-down row's figure counts the sequencer's 102 cells as the kit's SPICE models
-them. The kit's Liberty (sky130_fd_sc_hd__ff_100C_1v95) gives 1122 nW for the same cells,
-or 0.58 µA at 1.95 V, which is the larger estimate of the power-down current. One
-dfrtp_1 in reset reads 1.37 nW in the models at that corner against 35.3 nW in the
-Liberty (`make leak`, doc/design_review.rst, D9).
+The off pads' current at either rail, with every switch of theirs off, is 1.03 nA at
+ff 85 °C (limit 10 nA), the leakage of three off sense switches into XS 0.0043 nA (limit
+1 nA), and each pin carries 343 to 481 fF of the macro's own load (budget 1 pF), from
+the mux block bench on the schematic (benches/blocks/mux.sp, at ff and ss on 30ae4ae).
+The power-down row's figure counts the sequencer's cells as the kit's SPICE models them;
+the kit's Liberty (sky130_fd_sc_hd__ff_100C_1v95) gives 1207 nW for the 111 cells, or
+0.62 µA at 1.95 V, which is the larger estimate of the sequencer's share (`make leak`,
+doc/design_review.rst, D9).
 
-Planted faults, each run in CI: mux_en_polarity (the mux's shunt switch with its gate
-drives swapped) by the project's row gain_error, 4.57, 4.20 and 5.69 % at tt, ss and ff;
-mzn_short_length (the 16 lower Z cascodes at the least length, in schematic and layout)
-by model_gain, 1.088 % at ss; seq_ready_late (READY not dropped at once when SEL
-changes) by seq_bench, 66 failures; bias_spare_as_output (the end dummy of bias's PMOS
-mirror row drawn as a fifth IBCC unit) by LVS of signoff/bias.toml.
+Planted faults, each run in CI and each caught: mux_en_polarity (the mux's shunt PMOS
+with its gate drive swapped) by the project's row gain_error, 7.28 to 7.78 %;
+sense_after_rf (each pad cell's sense resistor starting at the force tap) by the
+project's row pad_voltage, 3.88 to 4.68 mV; mzn_short_length (the 16 lower Z cascodes
+at the least length, in schematic and layout) by model_gain, 1.096 % at ss;
+seq_ready_late (READY not dropped at once when SEL changes) by seq_bench, 70 failures;
+bias_spare_as_output (the end dummy of bias's PMOS mirror row drawn as a fifth IBCC
+unit) by LVS of signoff/bias.toml.
 
 The model's long records (`make model-records`) are in doc/model.rst, the crossing runs
-(`make crossings`, every block from its schematic, on the synthesised sequencer of that
-time) in doc/crossings.rst, and the mismatch records (the Z offset's device budget, 30
-samples at each corner, the loops under mismatch) in doc/mismatch.rst. The datasheet is
-doc/datasheet.rst. Design failures and their fixes are in doc/failures.rst, and the
-review table in doc/design_review.rst.
+(`make crossings`, the core as extracted) in doc/crossings.rst, and the mismatch records
+(the Z offset's device budget, 30 samples at each corner, the loops under mismatch at the
+worst crossing) in doc/mismatch.rst. The datasheet is doc/datasheet.rst. Design failures
+and their fixes are in doc/failures.rst, and the review table in doc/design_review.rst.
 
 ## Set-up and use
 
@@ -151,7 +177,7 @@ signoff/pending, which `make check` prints.
 | spice/ | the blocks, one a file: pad_esd, mux4_tg, ccii, ccii_oc, bias, zload; the top pin_conveyor.spice |
 | rtl/seq.sv | the wake-up sequencer |
 | flow/ | the sequencer's run through OpenROAD-flow-scripts (run.sh, config.mk, seq.sdc, timing.tcl), the flow bench's reader figures.py, seq.mk; writes build/seq/seq.spice and seq.v (doc/flow.rst) |
-| benches/ | the sign-off benches (plain ngspice decks): transfer, offset, ac, stab, headroom, startup, wake, supply, main; measure/ holds their Python measurement scripts; blocks/ the block and design benches, and the crossings' configuration |
+| benches/ | the sign-off benches (plain ngspice decks): transfer, offset, ac, step, stab, headroom, startup, wake and wake_neg (wake.inc), supply, main, and blocks/rail_pull; measure/ holds their Python measurement scripts; blocks/ the block and design benches (the pole-count bench loop_poles with its configuration), and the crossings' configuration |
 | model/ | the conveyor's Verilog-A model (ccii.va), its fit (fit.py), the model bench (bench.py) and its decks, the long records' configuration (doc/model.rst) |
 | layout/ | the klayout.db scripts of the drawn blocks (ccii, ccii_oc, bias) and their device module |
 | tb/ | the sequencer's self-checking Icarus bench and its runner |
