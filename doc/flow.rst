@@ -86,7 +86,7 @@ Results
 -------
 
 The figures below come from ``make seq`` from an empty build/flow and build/seq on the
-sources of commit bd8b273 with NUM_CORES=2 (run F2), read from that run's final database
+sources of commit ee77970 (N_READY 24), the flow of CI on 5b8bf47 (run F3), read from that run's final database
 (6_final.odb with the OpenRCX parasitics, one extraction for both corners), its reports
 and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt).
 
@@ -97,11 +97,11 @@ and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt
      - worst setup slack
      - worst hold slack
    * - slow (ss_n40C_1v60)
-     - 9.705 ns, sel_m[0] D (the 10 ns bound on SEL)
-     - 0.524 ns, cnt[2] RESET_B
+     - 9.695 ns, sel_m[0] D (the 10 ns bound on SEL)
+     - 0.542 ns, cnt[2] RESET_B
    * - fast (ff_n40C_1v95)
-     - 9.922 ns
-     - 0.1275 ns, sel_s[1] D
+     - 9.919 ns, sel_m[0] D
+     - 0.127 ns, sel_s[1] D
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt
    * - max slew and max capacitance violations
      - 0 and 0
    * - standard cells (taps and fill aside)
-     - 111, 1021 µm² at 51 % utilisation; 16 flops and the clock gate
+     - 111 in run F2 (bd8b273), 1021 µm² at 51 % utilisation in F2 and F3; 16 flops and the clock gate
    * - of which clock tree buffers, placement repair buffers, hold buffers
      - 0, 7, 4
    * - tap cells
@@ -126,10 +126,11 @@ and flow/timing.tcl's query (build/flow/reports/sky130hd/seq/base/seq_timing.rpt
      - 48.4 × 48.4 µm
    * - transistors in build/seq/seq.spice (the kit's SPICE cells)
      - 902
-   * - run time of ``make seq``, NUM_CORES=2
+   * - run time of ``make seq`` (run F2 on bd8b273, NUM_CORES=2)
      - 73 s
 
-doc/seq_layout.png shows the routed block of run F2 (``make seq-png``).
+doc/seq_layout.png shows the routed block of run F2 on bd8b273, which differs from F3
+only in N_READY (``make seq-png``).
 
 .. image:: seq_layout.png
 
@@ -186,7 +187,7 @@ of each, the physical-only cells aside.
      - as above
 
 The figures of the table above are from runs on the netlist of run F1, before the
-sense and local-switch enables; the benches now run on run F2's, without a clock tree,
+sense and local-switch enables; the benches now run on run F3's, without a clock tree,
 and their figures are in the datasheet. The planted fault seq_ready_late, which signoff
 applies to a copy of the project and rebuilds with ``make seq``, gives 70 failures in the
 netlist run of the logic bench (run on bd8b273, outside CI).
