@@ -164,7 +164,7 @@ Power-up and power-down
 -----------------------
 
 PD must be held high until VDD has reached 1.62 V. The sequencer has no power-on reset,
-and PD is its only reset. While PD is high, ENA, EN0 to EN3 and READY are low, every pad
+and PD is its only reset. While PD is high, ENA, ENF0 to ENF3, ENS0 to ENS3 and READY are low, every pad
 is disconnected, the bias carries no current, and CLK is stopped at the macro's input by
 one static gate, so no flop toggles. L is closed (ENL high) in power-down. PD may be
 raised at any time and acts at once.
@@ -221,15 +221,13 @@ Results
 
 Every figure in the tables below comes from a signoff bench. ccii, ccii_oc and bias are
 simulated as extracted from their layouts (capacitance only), the other analog blocks
-from their schematics and the sequencer from its routed netlist of kit cells, all with
-the kit's continuous models; the model's rows compare the Verilog-A model with that
-extracted core. Unmarked figures come from the CI run that the project README gives in
-its section "Results" (``.ci/run`` on a clean clone of commit 656bc5e), which ran every
-bench at every corner that its rows name. Figures marked M or E come from other runs:
-M is the document "pin_conveyor — mismatch", section "Measured Z offset" (30 samples at
-each corner, commit ac68403, extracted core); E is the supply run at ss on commit ddc51c6
-(``make datasheet-corners``), whose sequencer was the earlier synthesised netlist, not
-the routed one.
+and the networks of the analog top from their schematics and the sequencer from its
+routed netlist of kit cells, all with the kit's continuous models; the model's rows
+compare the Verilog-A model with that extracted core. Unmarked figures come from the CI
+run that the project README gives in its section "Results" (``.ci/run`` on a clean clone
+of commit 5b8bf47), which ran every bench at every corner that its rows name. Figures
+marked M come from the document "pin_conveyor — mismatch", section "Measured Z offset"
+(30 samples at each corner, commit ac68403, before the Kelvin sense, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -243,81 +241,87 @@ the routed one.
      - note
    * - inl (% of 40 µA)
      - ≤ 0.5
-     - 0.0125
-     - 0.0403
-     - 0.0048
+     - 0.0124
+     - 0.0400
+     - 0.0047
      - 
    * - xy_offset (mV)
      - ≤ 1
-     - 0.304
-     - 0.332
-     - 0.287
-     - largest \|V(X) − V(Y)\| over ±20 µA
+     - 0.344
+     - 0.422
+     - 0.318
+     - largest \|V(XS) − V(Y)\| over ±20 µA
    * - z_offset at 85 °C (nA)
      - ±100
-     - 0.61
-     - −12.7
-     - 4.23
+     - 0.59
+     - −12.8
+     - 4.22
      - worst of off pads at VSS and VDD
    * - z_offset_mismatch, mean ∓ 3σ (nA)
      - ±400
-     - −271.5, +309.5
+     - −268.5, +289.2
      - −294.5, +276.0 (M)
      - −306.0, +368.3 (M)
      - 30 samples
    * - bandwidth, 10 pF (MHz)
      - ≥ 5
-     - 7.76
-     - 5.05
-     - 9.51
+     - 11.0
+     - 6.36
+     - 14.4
      - worst of I(PAD) = −20, 0, +20 µA
-   * - wakeup (µs)
+   * - wakeup, +20 µA (µs)
      - ≤ 5
-     - 3.42
-     - 4.26
-     - 3.11
-     - PD falling to Z within 0.5%
+     - 3.39
+     - 4.58
+     - 3.33
+     - PD falling to Z within 0.5%, slow end of the clock
+   * - wakeup_neg, −20 µA (µs)
+     - ≤ 5
+     - 3.37
+     - 3.75
+     - 3.30
+     - as wakeup
    * - READY after PD falls (µs)
      - 
-     - 4.727
-     - 4.728
-     - 4.727
-     - must not come before wakeup
+     - 5.63
+     - 5.63
+     - 5.57
+     - slow end of the clock; 4.61 at the fast end, where Z is valid by 4.30 µs (ss)
    * - pd_current (µA)
      - ≤ 1 at ff
-     - 0.0017
-     - 0.0007 (E\ :sup:`*`)
-     - 0.0273
+     - 0.0021
+     - 
+     - 0.0817
      - CLK running
    * - active_current (µA)
      - ≤ 250 at tt
      - 180.9
-     - 117 (E)
-     - **272.7**
-     - READY high, zero input; the row is set at tt alone
+     - 
+     - **272.8**
+     - READY high, zero input; the row is set at tt, the project's 250 µA at ff is missed
    * - function, whole macro (%)
      - ≤ 1
-     - 0.144
-     - 0.319
-     - 0.106
+     - 0.254
+     - 0.479
+     - 0.179
      - settled \|I(Z) + I(PAD)\| over 40 µA
    * - x_loop_pm (°)
      - ≥ 45
-     - 46.4
-     - 45.2
-     - 47.5
+     - 69.8
+     - 68.6
+     - 69.1
      - worst of 0, 2, 10 pF and seven drives
    * - oc_loop_pm (°)
      - ≥ 45
-     - 63.1
-     - 65.3
-     - 62.3
+     - 102.8
+     - 104.8
+     - 100.9
      - as x_loop_pm
    * - bias_startup (µs)
      - ≤ 2
-     - 0.201
-     - 0.284
-     - 0.158
+     - 0.353
+     - 0.385
+     - 0.340
      - worst of PD release and supply ramp
    * - headroom (mV)
      - ≥ 50 at ss
@@ -325,18 +329,30 @@ the routed one.
      - 53.8
      - —
      - ss at −40 and 85 °C
-   * - pad_voltage_error (mV)
-     - reported
-     - 33.2
-     - 44.9
-     - 29.7
-     - largest \|V(PAD) − V(Y)\| over ±20 µA
-   * - gain_error (%), project row
+   * - pad_voltage (mV)
      - ≤ 1
-     - 0.202
-     - 0.330
-     - 0.144
+     - 0.345
+     - 0.424
+     - 0.319
+     - largest \|V(PAD) − V(Y)\| over ±20 µA
+   * - gain_error (%)
+     - ≤ 1
+     - 0.203
+     - 0.332
+     - 0.145
      - \|A + 1\| without mismatch
+   * - settling (µs)
+     - ≤ 1
+     - 0.321
+     - 0.631
+     - 0.232
+     - within 0.5% of a ±20 µA step, either sign
+   * - rail_pull (%)
+     - ≤ 1
+     - 0.366
+     - 0.991
+     - 0.590
+     - \|I(Z) + I(PAD)\| at −20 µA, 1.8 to 2 µs after the pad is released from a rail
    * - gain_error_mismatch (%)
      - ≤ 1, stretch
      - 0.263
@@ -345,9 +361,9 @@ the routed one.
      - worst of 30 samples at tt
    * - model_gain (%)
      - ≤ 0.5
-     - 0.047
-     - 0.077
-     - 0.036
+     - 0.048
+     - 0.079
+     - 0.037
      - model against the extracted core
    * - thd (dBc)
      - ≤ −66, stretch
@@ -363,17 +379,17 @@ the routed one.
      - Icarus, routed netlist
    * - seq_slack (ns), seq_route
      - ≥ 0, 0 violations
-     - 0.105, 0
+     - 0.127, 0
      - 
      - 
      - OpenROAD flow, slow and fast corners
 
-The headroom row is defined at ss alone and gain_error_mismatch at tt alone, so their
-other cells are empty. :sup:`*` The supply run at ss fails in signoff, because a
-power-down current under 1 nA against the 1 µA limit looks to its unit check like a
-figure without its prefix; the figure is the one that run printed (0.000745 µA). The
-active current at ff, 272.7 µA, is over the architecture's budget of 250 µA there; the
-specification's row is at tt (project README, signoff/pending).
+The supply bench runs at tt and ff, where its rows are set, and the headroom row at ss.
+
+Over the crossings of process, supply and temperature (ss and ff at −40 and 85 °C and at
+1.62 and 1.98 V, tt at −40 and 85 °C) the same CI run gives: X-loop margin 66.5° worst (ff,
+−40 °C, 1.62 V, 10 pF), offset-loop margin 99.8° worst, bandwidth 6.36 MHz worst (ss,
+−40 °C, 1.62 V) and a transfer peak of 0.82 dB at most (ff, −40 °C, 1.62 V).
 
 Further figures, from the same CI run:
 
@@ -386,21 +402,16 @@ Further figures, from the same CI run:
      - ss
      - ff
      - run
-   * - Rx, slope of V(X) against I(PAD) (Ω)
-     - 4.68
-     - 7.66
-     - 3.23
+   * - Rx at the pad, slope of V(PAD) against I(PAD) (Ω)
+     - 6.36
+     - 11.9
+     - 4.47
      - transfer
    * - Z window over ±20 µA (V)
      - 0.599 to 1.201
      - 0.480 to 1.140
      - 0.722 to 1.258
      - transfer
-   * - Z load, \|V(Z) − V(VMID)\| / I at 1 kHz (kΩ)
-     - 14.99
-     - 16.45
-     - 13.31
-     - noise bench (R9, below)
    * - bias current IBCC (µA)
      - 10.07
      - 6.71
@@ -412,23 +423,36 @@ Further figures, from the same CI run:
      - 9.1
      - startup
    * - SEL change to READY (µs)
-     - 2.451
-     - 2.452
-     - 2.451
+     - 2.832
+     - 2.833
+     - 2.781
+     - main
+   * - pad current at a connect, largest in 200 ns (µA)
+     - 285
+     - 175
+     - 378
      - main
 
-The off-pad current, the current into or out of an unselected pad at either rail, is
-0.85 nA at ff, 85 °C, 1.62 V, the worst of the crossings (README, section "Results", mux
-block testbench, schematic). The power-down row counts the sequencer's 102 cells as the
-kit's SPICE models them. The kit's Liberty for the same cells at ff, 100 °C, 1.95 V
-gives 1122 nW, or 0.58 µA, which is the larger estimate of the power-down current (the
-document "pin_conveyor — design review table", row D9, from ``make leak``, and the
-document "pin_conveyor — the sequencer flow", section "Results").
+The pad current at a connect is the sensor's own charge: while a pad is disconnected its
+2 pF sit at the source's level, and they discharge into the force switch when it
+closes.
+
+Pad and mux figures from the mux block testbench (benches/blocks/mux.sp, schematic, on
+commit 30ae4ae, and ``make crossings`` on 850c3d1): the current into or out of an
+unselected pad at either rail is 1.03 nA at most (ff, 85 °C), the leakage of three off
+sense switches into XS 0.0043 nA, and each pin carries 343 to 518 fF of the macro's own
+load (ESD diodes, resistors, wiring and off switches). The force switch reads 106 to
+536 Ω and the sense path (RS and the sense switch) 41.8 to 60.8 kΩ over the corners and
+crossings. The power-down row counts the sequencer's 111 cells as the kit's SPICE models
+them. The kit's Liberty for the same cells at ff, 100 °C, 1.95 V gives 1207 nW, or
+0.62 µA, which is the larger estimate of the sequencer's share (the document
+"pin_conveyor — design review table", row D9, from ``make leak``, and the document
+"pin_conveyor — the sequencer flow", section "Results").
 
 The curves below and the noise figures come from the runs R1 to R9 of ``make datasheet``
-(``signoff sim``, each with ``-j 1`` and its own ``--out``, extracted core), made on
-commit 99a0d6b, whose circuits and benches are those of CI; their figures read as CI's
-to the digits printed:
+(``signoff sim``, each with ``-j 1`` and its own ``--out``, extracted core), made after
+commit 5b8bf47 on its circuits and benches, those of CI; their figures read as CI's to
+the digits printed:
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +486,7 @@ Noise
 The noise of I(Z) is an estimate from ngspice's .noise analysis, because ngspice's
 devices are silent in transient and ngspice has no periodic noise analysis. It is taken
 at the operating point with pad 0 selected at zero input, the sequencer's outputs held
-(EN0 and ENA high) and the clock stopped, so it holds no clock feedthrough or switching
+(ENF0, ENS0 and ENA high, ENL low) and the clock stopped, so it holds no clock feedthrough or switching
 noise. The testbench (benches/blocks/noise.sp) is the transfer fixture with its own
 resistors made noiseless, because they stand for the sensor and the chip's Y and VMID
 drivers. The noise voltage of V(Z) − V(VMID) is referred to I(Z) by the transimpedance
@@ -477,25 +501,27 @@ seen from a current into Z. The figures include the thermal noise of the 15 kΩ 
      - ss
      - ff
    * - I(Z) noise density at 10 kHz (pA/√Hz)
-     - 8.51
-     - 7.85
-     - 9.90
+     - 9.22
+     - 8.58
+     - 10.55
    * - I(Z) noise, 1 kHz to 1 MHz (nA rms)
-     - 6.94
-     - 6.99
      - 7.97
+     - 8.00
+     - 8.71
    * - share of the Z load at 10 kHz (% of the noise power)
-     - 1.5
      - 1.3
-     - 1.5
+     - 1.1
+     - 1.3
 
-Run R9, at each corner, extracted core. The same run at tt with ``--schematic`` reads
-8.53 pA/√Hz and 6.95 nA rms. The devices' flicker noise meets the white floor near 6 kHz
-at tt, so the band's noise is mostly white. Over the 40 µA span, 7 nA rms is 0.017% of
-full scale. The measurement script (benches/measure/noise.py) fails the run unless the
-channel conveys, the .noise run and the AC run share one operating point, and the Z load
-(res_high_po) and pad 0's series resistor (res_generic_po) each make their thermal noise
-within 5%, so the kit's poly resistors are seen to make noise.
+Run R9, at each corner, extracted core. Over the 40 µA span, 8.7 nA rms is 0.022% of full scale. The sense resistor RS makes
+about 8.6 % of the noise power at 10 kHz at tt (2.7 pA/√Hz in I(Z)): its noise voltage
+appears at the pad in series with the testbench's 10 kΩ source, so a sensor of higher
+impedance sees less of it. Before the Kelvin sense the same run read 8.51 pA/√Hz and
+6.94 nA rms at tt. The measurement script (benches/measure/noise.py) fails the run unless
+the channel conveys, the .noise run and the AC run share one operating point, and the Z
+load and pad 0's sense resistor (both res_high_po) each make their thermal noise within
+5%, so the kit's poly resistors are seen to make noise. The force resistor RF is inside
+the X loop, which cancels its noise.
 
 Curves
 ------
@@ -512,22 +538,24 @@ end-point line in % of 40 µA.
 
 Current transfer \|I(Z)/I(PAD)\| at tt with 0, 2 and 10 pF on the pad, zero input,
 normalised to 1 kHz (R3). The bandwidth row takes the worst of −20, 0 and +20 µA
-(7.76 MHz at 10 pF against 7.95 MHz at zero input).
+(11.03 MHz at 10 pF against 11.54 MHz at zero input).
 
 .. image:: stab.png
 
-X-loop gain T (Tian's probe between XF and XS) at tt, pad fed through 10 kΩ at zero
-input, at 0, 2 and 10 pF (R7). Each conveyor loop acts through the other, so T has two
-right-half-plane poles and the margin is read to 180° from above. The x_loop_pm row
-takes the worst of seven drives, among them a current-fed pad and the open mux, and
-reads 46.4° at 10 pF against 50.9° for the drive shown.
+X-loop gain T (Tian's probe between the mux's sense node XSM and the conveyor's input
+XS) at tt, pad fed through 10 kΩ at zero input, at 0, 2 and 10 pF (R7). Each conveyor
+loop acts through the other, so T has two right-half-plane poles and the margin is read
+to 180° from above. The x_loop_pm row takes the worst of seven drives, among them a
+current-fed pad and every pair open with L closed, and reads 69.8° at 10 pF against
+77.2° for the drive shown.
 
 .. image:: wake.png
 
-Wake-up at tt with I(PAD) = +20 µA held (R4). I(Z) moves while the bias and the
-conveyor start with the mux open. The pulse at 2.7 µs is the pad's 2 pF, charged to the
-source's level while the mux is open, discharging into X when EN0 closes. READY rises
-1.31 µs after Z is within 0.5% (3.42 and 4.73 µs, as in CI).
+Wake-up at tt with I(PAD) = +20 µA held, at the slow end of the clock tolerance (R4).
+I(Z) moves while the bias and the conveyor start with every pair open and L closed. The
+pulse at 3 µs is the pad's 2 pF, charged to the source's level while the pad is
+disconnected, discharging into the force switch when ENF0 closes. READY rises 2.24 µs
+after Z is within 0.5% (3.39 and 5.63 µs, as in CI).
 
 .. image:: offset.png
 
@@ -557,8 +585,10 @@ The sequencer as the OpenROAD flow routed it (``make seq-png``):
 What is open
 ------------
 
-The active current at ff (1.98 V, 85 °C) reads 272.7 µA (CI). The row is met at tt, where
-the specification sets it, but the architecture's budget (section "Budgets") of 250 µA at ff
-is missed, so a system that runs at the fast corner must allow for about 275 µA. The
-stretch budget of ccii_oc's gain (60 dB) reads 32.6 dB at ss (CI) and stays open, while
-the rows it serves are met.
+The active current at ff (1.98 V, 85 °C) reads 272.8 µA (CI). The row is met at tt, where
+the specification sets it, but the project's row of 250 µA at ff is missed, so a system
+that runs at the fast corner must allow for about 275 µA. The stretch budget of ccii_oc's
+gain (60 dB) reads 30.3 dB at ss as its least gain (CI) and stays open, while the rows it
+serves are met. After a pull of the pad to a rail, the pad returns to within 2 % of its
+level in about 2 µs at the crossings ss 85 °C 1.62 V and ff 85 °C 1.98 V with high R and
+C, against 1 µs at the sign-off corners (the document "pin_conveyor — crossing runs").

@@ -90,6 +90,9 @@ def cpad_dirs(runs, run, bench):
     found = {}
     for path in glob.glob(pattern):
         text = os.path.basename(path)[len("tt_cpad_"):]
+        # points of the crossing rows (tt_cpad_C_temp_T...) are not the corner's own
+        if re.match(r"^[^_]+_(temp|vdd)_", text):
+            continue
         try:
             found[float(text)] = path
         except ValueError:

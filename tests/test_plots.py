@@ -176,6 +176,18 @@ def test_garbled_table_fails(run, tmp_path):
     assert os.listdir(out) == []
 
 
+def test_crossing_points_are_left_out(run, tmp_path, good):
+    # the crossing rows' points of the same run (tt_cpad_C_temp_T_vdd_V) hold a dead
+    # channel here: the figures must still be those of the corner's own points
+    args, _ = good
+    expected = passes(run("plots", *args))
+    files = tree(tmp_path / "second")
+    files["ac-tt/spec/ac/tt_cpad_1e-11_temp_-40_vdd_1.62/ac_0.dat"] = "ac_zero_gain.dat"
+    files["stab-tt/spec/stab/tt_cpad_1e-11_temp_-40/stab_x_2.dat"] = "nyquist_rhp_unstable.dat"
+    args, out = lay(tmp_path / "second", files)
+    assert passes(run("plots", *args)) == expected
+
+
 def test_extra_pad_capacitance_fails(run, tmp_path):
     files = tree(tmp_path)
     files["ac-tt/spec/ac/tt_cpad_5e-12/ac_0.dat"] = "ac_set_0.dat"
