@@ -44,7 +44,9 @@ networks of the analog top (CFF and the X-loop zero) are simulated from their sc
 and the sequencer from the routed netlist that the OpenROAD flow writes (doc/flow.rst).
 "Worst" is taken over the corners that the row names (tt 1.8 V 27 °C; ss 1.62 V −40 °C,
 high R and C; ff 1.98 V 85 °C, low R and C) and over the row's `at` values. Since that
-run only the documents, the datasheet's plots and the pending list changed.
+run only the documents, the datasheet's plots, the plot script (doc/plots.py, which now
+leaves out the crossing rows' points of a run, with its test) and the pending list
+changed.
 
 The specification's rows:
 
