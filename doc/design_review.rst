@@ -288,7 +288,7 @@ figures name their run.
      - medium
      - one main run a corner (power-up on a 0.5 µs ramp, 1 µs steps, the SEL change, 13.5 µs); the overloads and rail pulls on the analog part without the clock (``rail_pull``, project row)
      - ``.ci/run`` on a clean clone
-     - one main run a corner of 13.5 µs, 0.57 to 0.68 min a simulated µs (ngspice's analysis time) on the 8-core machine with the other runs beside it (CI on 30e4051); CI 26.1 min on 30e4051, then 24.0 min on 5b8bf47 with the wake at −20 µA started beside the locked rows' runs
+     - one main run a corner of 13.5 µs, 0.57 to 0.68 min a simulated µs (ngspice's analysis time) on the 8-core machine with the other runs beside it (CI on 30e4051); CI 26.1 min on 30e4051, 24.0 min on 5b8bf47 and 26.4 min on 99eb4bd with the same figures; the wake runs at −20 µA end each run; over the 25-minute aim in two of three runs, listed in signoff/pending
    * - K5
      - Rx at the pad of 2 Ω would need about 61 dB of X-loop gain with a sign left to mismatch
      - medium

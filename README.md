@@ -35,7 +35,10 @@ connected. Y, VMID and CLK (10 MHz ± 10 %) come from the chip.
 ## Results
 
 CI made these figures: `.ci/run` on a clean clone of commit 5b8bf47 with an empty HOME,
-2026-12-26, 24.0 min (1440 s) on the 8-core machine, exit 0. Its verdicts: SIGNOFF PASS
+2026-12-26, 24.0 min (1440 s) on the 8-core machine, exit 0. A second clean-clone run on
+99eb4bd (documents and the plot script changed) gave the same figures to the last digit
+in 26.4 min (1583 s), over the 25-minute aim: the wake runs at −20 µA start late in the
+sign-off run's queue and end it (signoff/pending). Its verdicts: SIGNOFF PASS
 for the three drawn blocks' configurations, and SIGNOFF OPEN for the whole macro, whose
 one failing row (active_current_ff, a project row) is listed in signoff/pending, so the
 macro is not signed off. The conveyor core (ccii, ccii_oc and bias) is simulated as
