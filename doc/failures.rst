@@ -237,6 +237,13 @@ Benches and measurement
     mismatch.rst). Mismatch can move the opened loop's pole pair across the imaginary
     axis. Not fixed: the script takes the pole count as given, and the case is listed
     in signoff/pending.
+52. **CI over its 25-minute aim again.** With the crossing rows, the step, rail_pull and
+    wake_neg benches and the wake run at both ends of the clock, CI on clean clones took
+    26.1 min (30e4051), 24.0 min (5b8bf47) and 26.4 min (99eb4bd). The whole-macro runs
+    take 8 to 11 min each, and the three wake_neg runs start only after the locked rows'
+    runs (the mismatch samples among them), so they end the sign-off run. Moving the
+    wakeup_neg row to the head of the project's rows did not move them. Not fixed; listed
+    in signoff/pending.
 
 Layout
 ------
