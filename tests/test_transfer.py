@@ -51,18 +51,23 @@ def test_sweep_order_does_not_matter(run, tmp_path):
         assert b[k] == pytest.approx(a[k], rel=1e-6)
 
 
-def test_rx_sign(run, tmp_path):
-    # V(X) falling as current enters reads as a negative resistance
-    def mirror(lines):
+def mirrored(column):
+    """An edit that reflects one voltage column about V(Y)."""
+    def edit(lines):
         names = lines[0].split()
-        kx, ky = names.index("vx"), names.index("vy")
+        k, ky = names.index(column), names.index("vy")
         out = [lines[0]]
         for ln in lines[1:]:
             f = ln.split()
-            f[kx] = repr(2 * float(f[ky]) - float(f[kx]))
+            f[k] = repr(2 * float(f[ky]) - float(f[k]))
             out.append(" ".join(f))
         return out
-    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirror)))
+    return edit
+
+
+def test_rx_sign(run, tmp_path):
+    # V(X) falling as current enters reads as a negative resistance
+    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirrored("vx"))))
     assert f["rx_ohm"] == pytest.approx(-30.0, rel=1e-4)
     assert f["rx_pad_ohm"] == pytest.approx(500.0, rel=1e-4)
 
@@ -70,16 +75,7 @@ def test_rx_sign(run, tmp_path):
 def test_rx_pad_sign(run, tmp_path):
     # V(PAD) falling as current enters reads as a negative resistance, and the slope is
     # taken from V(PAD), not from V(XS)
-    def mirror(lines):
-        names = lines[0].split()
-        kp, ky = names.index("vpad"), names.index("vy")
-        out = [lines[0]]
-        for ln in lines[1:]:
-            f = ln.split()
-            f[kp] = repr(2 * float(f[ky]) - float(f[kp]))
-            out.append(" ".join(f))
-        return out
-    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirror)))
+    f = passes(run("transfer", mutate(tmp_path, "transfer_a.dat", mirrored("vpad"))))
     assert f["rx_pad_ohm"] == pytest.approx(-500.0, rel=1e-4)
     assert f["rx_ohm"] == pytest.approx(30.0, rel=1e-4)
 
