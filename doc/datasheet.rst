@@ -107,7 +107,8 @@ Pins
      - pad select, SEL1:SEL0 = 0 to 3 picks PAD0 to PAD3
    * - READY
      - out
-     - high when Z is valid for the selected pad
+     - high when Z is valid for the selected pad after a wake-up; after a SEL change, see
+       Sequencing
    * - VDD, VSS
      - supply
      - one supply domain, 1.62 to 1.98 V
@@ -212,9 +213,11 @@ closes, at the 4th the new selection is latched, and at the 5th the new pair clo
 opens at the 6th (make before break). No pair is closed for two clock periods in between
 (break before make). READY returns N_READY = 24 edges after the new pair closes, at the
 29th edge after the change, about 2.85 µs at 10 MHz (2.833 µs in the main testbench at
-ss). A SEL that moves again in this time restarts the break, so the channel always ends
-on the last selection. During the bias count the mux is open anyway, and a SEL
-change only updates the latched selection.
+ss). READY can then rise before Z is within 0.5 % of its final value: at ss, at the fast
+end of the clock tolerance, on a change between pads at opposite ends of the range. A SEL
+that moves again in this time restarts the break, so the channel always ends on the last
+selection. During the bias count the mux is open anyway, and a SEL change only updates
+the latched selection.
 
 Results
 -------
@@ -278,9 +281,10 @@ marked M come from the document "pin_conveyor — mismatch", section "Measured Z
    * - wakeup_neg, −20 µA (µs)
      - ≤ 5
      - 3.37
-     - 3.75
+     - met
      - 3.30
-     - as wakeup
+     - as wakeup; no figure at ss, where it rests on a final value that must be read from a
+       settled record
    * - READY after PD falls (µs)
      - 
      - 5.63
@@ -344,15 +348,18 @@ marked M come from the document "pin_conveyor — mismatch", section "Measured Z
    * - settling (µs)
      - ≤ 1
      - 0.321
-     - 0.631
+     - **fails**
      - 0.232
-     - within 0.5% of a ±20 µA step, either sign
+     - within 0.5% of a ±20 µA step, either sign; at ss, I(Z) is still outside 0.5 % of its
+       settled value 1 µs after a step toward −20 µA (the step deck with the +20 µA level
+       held 10 µs), while the bench reads its final value 1.7 to 2.0 µs after the step
    * - rail_pull (%)
      - ≤ 1
      - 0.366
      - 0.991
      - 0.590
-     - \|I(Z) + I(PAD)\| at −20 µA, 1.8 to 2 µs after the pad is released from a rail
+     - largest \|I(Z) + I(PAD)\| at −20 µA, 1 to 2 µs after the pad is released from VSS,
+       the later of its pulls to VDD and to VSS; for a release from VDD see What is open
    * - gain_error_mismatch (%)
      - ≤ 1, stretch
      - 0.263
@@ -589,6 +596,9 @@ The active current at ff (1.98 V, 85 °C) reads 272.8 µA (CI). The row is met a
 the specification sets it, but the project's row of 250 µA at ff is missed, so a system
 that runs at the fast corner must allow for about 275 µA. The stretch budget of ccii_oc's
 gain (60 dB) reads 30.3 dB at ss as its least gain (CI) and stays open, while the rows it
-serves are met. After a pull of the pad to a rail, the pad returns to within 2 % of its
-level in about 2 µs at the crossings ss 85 °C 1.62 V and ff 85 °C 1.98 V with high R and
-C, against 1 µs at the sign-off corners (the document "pin_conveyor — crossing runs").
+serves are met. After a release of the pad from a pull to VSS, the pad returns to within
+2 % of its level in about 2 µs at the crossings ss 85 °C 1.62 V and ff 85 °C 1.98 V with
+high R and C, against 1 µs at the sign-off corners (the document "pin_conveyor — crossing
+runs"). After a release from a pull to VDD the channel takes several microseconds to
+recover, and the row rail_pull fails at tt, ss and ff (the rail_pull deck with its pulls
+swapped). The row settling fails at ss (Results).

@@ -4,7 +4,7 @@ pin_conveyor — design review table
 
 The plan was reviewed twice before design work began (R1–R9, then S1–S4), and the first
 cut was reviewed from its netlists and runs (D1–D9). The project's own findings, met
-while building, are O1–O10. The second phase's plan was reviewed by reading (K1–K5), and
+while building, are O1–O11. The second phase's plan was reviewed by reading (K1–K5), and
 the drawn core from its netlists, benches and layouts (E1–E10); K2 and K3 belong to the
 voltage mode and to the whole macro drawn, and get their rows with those steps. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the current result.
@@ -180,7 +180,7 @@ figures name their run.
      - high
      - the sequencer's counts for the wake-up (N_BIAS 26, N_READY 20); MQ (gate P, source SCP) pulls VCP up through MFL (gate VCPR) only while P is far below SCP, so the integrator no longer winds down during the pull (failures, notes 11 and 17)
      - ``wake`` (row ``wakeup``, the bench fails a run whose READY precedes a valid Z); ``main`` (rows ``function_tt``, ``function``); block bench ``rail_pull`` (the pulls, then −20 µA), also at the crossings
-     - wakeup met: 4.26 µs, READY 4.73 µs at ss (CI); function rows met (CI); rail_pull 1 µs after the release 0.05, 0.11 and 0.10 % at tt, ss and ff (schematic, commit ac68403)
+     - wakeup met: 4.26 µs, READY 4.73 µs at ss (CI); function rows met (CI); rail_pull met after the release from VSS, its later pull (0.991 % at ss, CI); after a release from VDD the row fails at tt, ss and ff, because the channel takes several microseconds to recover (listed in signoff/pending)
    * - O5
      - The bandwidth and the X loop's margin at 10 pF trade through the pad resistor and the diamond's damping: at ss on the extracted core, 1.8 kΩ gave 48.0° but 4.54 MHz, and 1.5 kΩ gives 45.2° and 5.05 MHz (CI)
      - high
@@ -217,6 +217,12 @@ figures name their run.
      - mux_en_polarity (the mux's shunt PMOS with its gate drive swapped) against ``gain_error``; mzn_short_length (the 16 lower Z cascodes at L = 0.15 µm in schematic and layout) against ``model_gain``; bias_spare_as_output (bias's end dummy drawn as a fifth IBCC unit) against LVS of signoff/bias.toml; seq_ready_late against ``seq_bench``; with the Kelvin sense, sense_after_rf (each pad cell's sense resistor starting at the force tap) against ``pad_voltage``
      - the faults of signoff/pin_conveyor.toml and signoff/bias.toml, in CI
      - all five caught (CI on 5b8bf47): gain_error 7.28 to 7.78 %; pad_voltage 3.88 to 4.68 mV; model_gain 1.096 % at ss; seq_bench 70 failures; LVS of bias
+   * - O11
+     - Claims beyond the runs: settling and wakeup_neg at ss, rail_pull, READY after SEL changes
+     - medium
+     - claims narrowed
+     - step, wake_neg, rail_pull runs lengthened or reordered; SEL change at ss, 90 ns clock
+     - settling at ss, rail_pull from VDD fail (signoff/pending)
    * - E1
      - X-loop margin missed at ff −40 °C 1.62 V on the extracted core (41.99° at 10 pF, current-fed pad), a crossing that the locked corners do not visit; doc/crossings.rst claimed every row met at every crossing from schematic runs, where extraction costs about 8°
      - high
@@ -238,9 +244,9 @@ figures name their run.
    * - E4
      - The slow tail is on the negative side, and wake-up was shown only at +20 µA
      - medium
-     - wake at −20 µA as a second bench and row (``wake_neg``, ``wakeup_neg``); a step bench of either sign (``step``, row ``settling``); the upper cascodes' standing current at −20 µA was not changed, because the step settles within the budget without a redraw of ccii
+     - wake at −20 µA as a second bench and row (``wake_neg``, ``wakeup_neg``); a step bench of either sign (``step``, row ``settling``); the upper cascodes' standing current at −20 µA was not changed
      - ``wake``, ``wake_neg``, ``step`` at every corner
-     - wakeup_neg 3.75 µs at ss (CI on 30e4051); settling 0.63 µs at ss, 0.32 at tt, 0.23 at ff (CI); wakeup 4.58 µs at ss, +20 µA, slow end of the clock (CI on 5b8bf47)
+     - wakeup_neg met at ss, with no figure: it rests on a final value that must be read from a settled record; settling 0.32 µs at tt, 0.23 at ff (CI), and failing at ss, where I(Z) is still outside 0.5 % of its settled value 1 µs after a step toward −20 µA (listed in signoff/pending); wakeup 4.58 µs at ss, +20 µA, slow end of the clock (CI on 5b8bf47)
    * - E5
      - stab assumed two right-half-plane poles of Tian's T for every variant and corner, unmeasured
      - medium

@@ -125,7 +125,10 @@ Conveyor (ccii) and offset compensation (ccii_oc)
     where P sits at the operating point, so MQ conducts only when P is far below it,
     and MFL (native NMOS, gate VCPR) in series, which stops the pull-up at about the
     replica's VCP: 0.05 %, 0.11 % and 0.10 % at tt, ss and ff (was 3.6 %, 0.18 % and
-    3.3 %), P at the operating point unmoved (rail_pull, schematic).
+    3.3 %), P at the operating point unmoved (rail_pull, schematic). Still open: on the
+    present netlist the channel takes several microseconds to recover after a release
+    from VDD, and the row rail_pull fails for it at tt, ss and ff; the rail_pull bench
+    reads only after its later release from VSS (listed in signoff/pending).
 18. **On-resistance 1128 Ω at ss −40 °C.** Both transmission gates N 20/P 40 with bodies at
     the rails; the LVT NMOS is nearly off at 0.9 V there. Fix: A's PMOS widened to 72 µm,
     B's bodies at VREF (no body effect): 565 Ω (block bench, ss).
