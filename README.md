@@ -93,7 +93,7 @@ The project's rows, in the same run:
 | bandwidth_margin (10 pF, the same crossings) | ≥ 6 MHz | 6.36 MHz | ss −40 °C 1.62 V | met |
 | bandwidth_margin_tt | ≥ 6 MHz | 10.5 MHz | tt −40 °C | met |
 | transfer_peak (10 pF, the same crossings) | ≤ 1 dB | 0.82 dB | ff −40 °C 1.62 V | met |
-| settling (±20 µA step, 0.5 %) | ≤ 1 µs | none: 1 µs after a step toward −20 µA, I(Z) is still outside 0.5 % of its settled value (the step deck with the +20 µA level held 10 µs) | ss | unmet, listed in signoff/pending |
+| settling (±20 µA step, 0.5 %) | ≤ 1 µs | none, because 1 µs after a step toward −20 µA I(Z) is still outside 0.5 % of its settled value (the step deck with the +20 µA level held 10 µs) | ss | unmet and listed in signoff/pending (signoff prints it met, from a final value read before I(Z) has settled) |
 | rail_pull (±40 µA, pad pulled to VDD and then to VSS, −20 µA read after the release from VSS) | ≤ 1 % | 0.991 % | ss | met after a release from VSS; after a release from VDD (the deck with its pulls swapped) it fails at tt, ss and ff, listed in signoff/pending |
 | wakeup_neg (−20 µA, slow end of the clock) | ≤ 5 µs | none at ss, where the figure rests on a final value that must be read from a settled record | ss | met |
 | active_current_margin | ≤ 200 µA at tt | 180.9 µA | tt | met |
